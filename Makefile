@@ -1,0 +1,72 @@
+# ------------------------------------------------------------------------------
+# Makefile  build, tests and sign-off of Samos
+# ------------------------------------------------------------------------------
+PYTHON   ?= python3
+IVERILOG ?= iverilog -g2012
+CONFIG   := signoff/samos.toml
+
+ROTATOR   := rtl/samos_rotator.sv
+BENCH_HDL := bench/hdl/samos_tone.sv bench/hdl/samos_modulator.sv
+STIMULI   := tone levels steps hold
+COSIM     := $(STIMULI:%=build/cosim/%.vvp)
+
+.PHONY: all build smoke pytest check signoff test sim tone-corners plots clean
+
+all: build
+
+# ------------------------------------------------------------------------------
+# Encoder images for d_cosim and the Icarus benches
+# ------------------------------------------------------------------------------
+build: $(COSIM) build/modulator_tb.vvp build/rotator_smoke.vvp
+
+stimulus_tone   := 0
+stimulus_levels := 1
+stimulus_steps  := 2
+stimulus_hold   := 3
+
+build/cosim/%.vvp: $(ROTATOR) $(BENCH_HDL) bench/hdl/samos_cosim.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -o $@ -s samos_cosim -Psamos_cosim.STIMULUS=$(stimulus_$*) $^
+
+build/modulator_tb.vvp: $(BENCH_HDL) bench/hdl/samos_modulator_tb.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -o $@ $^
+
+build/rotator_smoke.vvp: $(ROTATOR) bench/hdl/samos_rotator_smoke.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -o $@ $^
+
+# ------------------------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------------------------
+smoke: build/rotator_smoke.vvp
+	vvp -n $< | tee build/rotator_smoke.log
+	grep -qx 'failures = 0' build/rotator_smoke.log
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+check: build smoke pytest
+
+signoff: build
+	signoff run $(CONFIG)
+
+test: check
+	signoff run $(CONFIG); status=$$?; \
+	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# ------------------------------------------------------------------------------
+# Longer runs outside CI
+# ------------------------------------------------------------------------------
+sim: build
+	signoff sim $(CONFIG) tone --corner typ
+
+tone-corners: build
+	signoff sim $(CONFIG) tone --corner slow_hot,slow_cold,fast_cold
+
+clean:
+	rm -rf build
+
+# Datasheet plots from the last sign-off run (needs matplotlib)
+plots:
+	$(PYTHON) -m samos.plots build/signoff/samos/spec doc/plots "$(RUN)"

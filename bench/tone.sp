@@ -1,0 +1,52 @@
+* tone.sp  whole circuit with a -1 dBFS tone at fs/128
+.include $ROOT/design/samos.spice
+.include $ROOT/bench/samos_rig.spice
+.model cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/tone.vvp"]
+.param clock_start=1u
+
+xsamos vdd 0 vrefp vrefm vrefn vcm clk
++ hi_a0 hi_a1 hi_a2 hi_a3 hi_a4 hi_a5 hi_a6 hi_a7 hi_a8 hi_a9 hi_a10 hi_a11 hi_a12 hi_a13 hi_a14 hi_a15
++ lo_a0 lo_a1 lo_a2 lo_a3 lo_a4 lo_a5 lo_a6 lo_a7 lo_a8 lo_a9 lo_a10 lo_a11 lo_a12 lo_a13 lo_a14 lo_a15
++ hi_b0 hi_b1 hi_b2 hi_b3 hi_b4 hi_b5 hi_b6 hi_b7 hi_b8 hi_b9 hi_b10 hi_b11 hi_b12 hi_b13 hi_b14 hi_b15
++ lo_b0 lo_b1 lo_b2 lo_b3 lo_b4 lo_b5 lo_b6 lo_b7 lo_b8 lo_b9 lo_b10 lo_b11 lo_b12 lo_b13 lo_b14 lo_b15
++ out logic_clk samos
+
+* rated load
+rload out 0 10k
+cload out 0 20p
+
+* 40 settling conversions, then two tone periods of 128
+.param settled={clock_start + 40*500n}
+.param finish={settled + 256*500n}
+.csparam vdd={vdd}
+.csparam settled={settled}
+.csparam finish={finish}
+.csparam vrefp_level={vrefp_level}
+.csparam vrefm_level={vrefm_level}
+.csparam vrefn_level={vrefn_level}
+.csparam vcm_level={vcm_level}
+* XSPICE would cut trtol to 1, which triples the time points of this long
+* record; the rig's breakpoints keep the edges resolved.
+.tran 10n {finish + 10n}
+
+.control
+save v(clk) v(out) i(vsupply) i(vrefp) i(vrefm) i(vrefn) i(vvcm)
+set xtrtol=7
+run
+
+meas tran idd   avg i(vsupply) from=$&settled to=$&finish
+meas tran irefp avg i(vrefp)   from=$&settled to=$&finish
+meas tran irefm avg i(vrefm)   from=$&settled to=$&finish
+meas tran irefn avg i(vrefn)   from=$&settled to=$&finish
+meas tran ivcm  avg i(vvcm)    from=$&settled to=$&finish
+let power_uw = 1e6*(abs(idd)*vdd + abs(irefp)*vrefp_level + abs(irefm)*vrefm_level + abs(irefn)*vrefn_level + abs(ivcm)*vcm_level)
+let supply_ua = -1e6*idd
+echo "power_uw = $&power_uw"
+echo "supply_ua = $&supply_ua"
+
+let clk = v(clk)
+let out = v(out)
+set wr_singlescale
+set wr_vecnames
+wrdata tone.txt clk out
+.endc

@@ -1,0 +1,268 @@
+* ------------------------------------------------------------------------------
+* samos_dac.spice  split capacitor array, drivers and phase generator
+* ------------------------------------------------------------------------------
+
+* ------------------------------------------------------------------------------
+* Logic cells
+* ------------------------------------------------------------------------------
+.subckt samos_dac_inv A Y VDD VSS wn=0.5u wp=1u l=0.13u
+xn Y A VSS VSS sg13_lv_nmos w={wn} l={l} as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+xp Y A VDD VDD sg13_lv_pmos w={wp} l={l} as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+.ends samos_dac_inv
+
+.subckt samos_dac_nand2 A B Y VDD VSS wn=1u wp=1u
+xna Y   A mid VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+xnb mid B VSS VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+xpa Y   A VDD VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+xpb Y   B VDD VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+.ends samos_dac_nand2
+
+.subckt samos_dac_nor2 A B Y VDD VSS wn=0.5u wp=2u
+xna Y   A VSS VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+xnb Y   B VSS VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+xpa mid A VDD VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+xpb Y   B mid VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+.ends samos_dac_nor2
+
+* Non-inverting delay of at least 3 ns at fast_cold. rppd is used because
+* its value moves least over temperature.
+.subckt samos_dac_delay A Y VDD VSS
+xin  A   ab  VDD VSS samos_dac_inv
+xr   ab  rc  VSS rppd w=0.5u l=77u                 $ 40 kOhm with the cap below, tau 6 ns
+xc   rc  VSS cap_cmim w=10u l=10u                  $ 150 fF
+xout rc  Y   VDD VSS samos_dac_inv wn=0.3u wp=0.6u l=0.5u   $ long L limits crowbar on the slow edge
+.ends samos_dac_delay
+
+* ------------------------------------------------------------------------------
+* Phase generator
+* ------------------------------------------------------------------------------
+.subckt samos_dac_phase CLK PH_ZERO PH_ZERO_B SEL SELB DRV DRVB LOGIC_CLK VDD VSS
+
+* clock input
+xckin  CLK ckb  VDD VSS samos_dac_inv
+xckbuf ckb ck   VDD VSS samos_dac_inv wn=1u wp=2u
+
+* zero-phase delay
+* X is pulled up as CLK rises and falls through the resistor after CLK falls,
+* so the reset closes about 120 ns after the falling edge and opens at once
+* after the rising edge.
+xzp    zx  ckb VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ charges 1.35 pF in about 3 ns
+xzn    zr  ckb VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ far below the resistor
+xzr    zx  zr  VSS rppd w=0.5u l=220u              $ 112 kOhm, about 122 ns to the inverter threshold at typ
+xzc    zx  VSS cap_cmim w=30u l=30u                $ 1.35 pF
+xzs1   zx  zxb VDD VSS samos_dac_inv wn=0.3u wp=1.2u l=1u      $ long L limits crowbar on the slow ramp, wide P centres the threshold
+xzs2   zxb zd  VDD VSS samos_dac_inv
+xzs3   zd  zdb VDD VSS samos_dac_inv
+xzs4   zd  PH_ZERO   VDD VSS samos_dac_inv wn=2u wp=4u          $ drives the reset NMOS
+xzs5   zdb PH_ZERO_B VDD VSS samos_dac_inv wn=2u wp=4u          $ drives the reset PMOS
+
+* drive and select with 3 ns between edges
+xdz    zd     zopen  VDD VSS samos_dac_delay
+xdsel  selr   seld   VDD VSS samos_dac_delay
+xddrv  drvr   drvd   VDD VSS samos_dac_delay
+xsa    ck     zopen  sela   VDD VSS samos_dac_nand2
+xsb    drvd   holdb  VDD VSS samos_dac_inv
+xsc    sela   holdb  selr   VDD VSS samos_dac_nand2
+xda    ck     seld   drvn   VDD VSS samos_dac_nand2
+xdr    drvn   drvr   VDD VSS samos_dac_inv
+
+* global drive lines; DRVB trails DRV, and SEL trails SELB so that the mid PMOS
+* and the dummy switch after the mid NMOS has let go of a floating plate
+xs1    selr   s1     VDD VSS samos_dac_inv wn=1u wp=2u
+xs2    s1     s2     VDD VSS samos_dac_inv wn=2u wp=4u
+xs3    s2     s3     VDD VSS samos_dac_inv wn=1u wp=2u
+xselb  s2     SELB   VDD VSS samos_dac_inv wn=8u wp=16u         $ 32 mid NMOS gates, about 1.9 pF
+xsel   s3     SEL    VDD VSS samos_dac_inv wn=8u wp=16u         $ 32 mid PMOS and dummy gates, about 1.5 pF
+xd1    drvr   d1     VDD VSS samos_dac_inv wn=1u wp=2u
+xd2    d1     d2     VDD VSS samos_dac_inv wn=1u wp=2u
+xdrvb  d2     DRVB   VDD VSS samos_dac_inv wn=4u wp=8u          $ 32 up PMOS gates, about 0.5 pF
+xdrv   d1     DRV    VDD VSS samos_dac_inv wn=2u wp=4u          $ 32 down NMOS gates, about 0.2 pF
+
+* rotator clock, 3 ns after the mid gates close
+xla    selr   ck     lclkb  VDD VSS samos_dac_nor2
+xld    lclkb  lclkd  VDD VSS samos_dac_delay
+xlbuf1 lclkd  lclkdb VDD VSS samos_dac_inv
+xlbuf2 lclkdb LOGIC_CLK VDD VSS samos_dac_inv wn=1u wp=2u
+
+* wiring
+xw_sel    SEL       VSS cparasitic c=80f
+xw_selb   SELB      VSS cparasitic c=80f
+xw_drv    DRV       VSS cparasitic c=80f
+xw_drvb   DRVB      VSS cparasitic c=80f
+xw_zero   PH_ZERO   VSS cparasitic c=30f
+xw_zerob  PH_ZERO_B VSS cparasitic c=30f
+xw_logic  LOGIC_CLK VSS cparasitic c=40f   $ route to the encoder
+.ends samos_dac_phase
+
+* ------------------------------------------------------------------------------
+* Unit driver
+* ------------------------------------------------------------------------------
+* Each path is a series pair, one device gated by the unit's code bit and one by
+* the global line, so the unit needs no gates of its own. HI drives the bottom
+* plate to VREFP and LO to VREFN while DRV is high. The wide mid gate returns
+* every plate to VREFM while SEL is low, and the small series pairs hold an
+* unselected plate there during the drive. SEL spans DRV by 3 ns on both edges.
+.subckt samos_dac_unit HI LO SEL SELB DRV DRVB BP VREFP VREFM VREFN VDD VSS
+
+* code bit complements
+xhib  HI  hib VDD VSS samos_dac_inv
+xlob  LO  lob VDD VSS samos_dac_inv
+
+* drive to VREFP and VREFN
+* The globally gated devices sit on the reference side, so that their gate
+* edges reach only the plates of the selected units.
+xuph  BP   hib  upm   VDD sg13_lv_pmos w=12u ng=4 l=0.13u as=3.18p ad=2.28p ps=20.12u pd=13.52u  $ with xupd 550 Ohm at slow_hot
+xupd  upm  DRVB VREFP VDD sg13_lv_pmos w=12u ng=4 l=0.13u as=3.18p ad=2.28p ps=20.12u pd=13.52u
+xdnl  BP   LO   dnm   VSS sg13_lv_nmos w=8u ng=2 l=0.13u as=2.72p ad=1.52p ps=17.36u pd=8.76u     $ with xdnd 270 Ohm at slow_hot, wide to match the up path's injected charge
+xdnd  dnm  DRV  VREFN VSS sg13_lv_nmos w=8u ng=2 l=0.13u as=2.72p ad=1.52p ps=17.36u pd=8.76u
+
+* return to VREFM
+xmidn BP   SELB VREFM VSS sg13_lv_nmos w=48u ng=8 l=0.13u as=10.92p ad=9.12p ps=63.64u pd=51.04u  $ 640 Ohm at slow_cold, VGS only 0.58 V there
+xmidp BP   SEL  VREFM VDD sg13_lv_pmos w=8u ng=2 l=0.13u as=2.72p ad=1.52p ps=17.36u pd=8.76u     $ helps at typ and fast, nearly off at slow_cold
+xmidd BP   SEL  BP    VSS sg13_lv_nmos w=16u ng=4 l=0.13u as=4.24p ad=3.04p ps=26.12u pd=17.52u  $ dummy sized at typ to take back the mid NMOS charge from a floating plate
+
+* hold of an unselected unit
+xhn1  BP   hib  hnm   VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ only holds a plate that does not move
+xhn2  hnm  lob  VREFM VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xhp1  BP   HI   hpm   VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xhp2  hpm  LO   VREFM VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends samos_dac_unit
+
+* ------------------------------------------------------------------------------
+* Array
+* ------------------------------------------------------------------------------
+.subckt samos_dac VDD VSS VREFP VREFM VREFN CLK
++ HI_A0 HI_A1 HI_A2 HI_A3 HI_A4 HI_A5 HI_A6 HI_A7 HI_A8 HI_A9 HI_A10 HI_A11 HI_A12 HI_A13 HI_A14 HI_A15
++ LO_A0 LO_A1 LO_A2 LO_A3 LO_A4 LO_A5 LO_A6 LO_A7 LO_A8 LO_A9 LO_A10 LO_A11 LO_A12 LO_A13 LO_A14 LO_A15
++ HI_B0 HI_B1 HI_B2 HI_B3 HI_B4 HI_B5 HI_B6 HI_B7 HI_B8 HI_B9 HI_B10 HI_B11 HI_B12 HI_B13 HI_B14 HI_B15
++ LO_B0 LO_B1 LO_B2 LO_B3 LO_B4 LO_B5 LO_B6 LO_B7 LO_B8 LO_B9 LO_B10 LO_B11 LO_B12 LO_B13 LO_B14 LO_B15
++ SUM HELD PH_ZERO PH_ZERO_B LOGIC_CLK
+
+xphase CLK PH_ZERO PH_ZERO_B SEL SELB DRV DRVB LOGIC_CLK VDD VSS samos_dac_phase
+
+* unit drivers, sub-array A then B
+xunit_a0  HI_A0  LO_A0  SEL SELB DRV DRVB BP_A0  VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_a1  HI_A1  LO_A1  SEL SELB DRV DRVB BP_A1  VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_a2  HI_A2  LO_A2  SEL SELB DRV DRVB BP_A2  VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_a3  HI_A3  LO_A3  SEL SELB DRV DRVB BP_A3  VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_a4  HI_A4  LO_A4  SEL SELB DRV DRVB BP_A4  VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_a5  HI_A5  LO_A5  SEL SELB DRV DRVB BP_A5  VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_a6  HI_A6  LO_A6  SEL SELB DRV DRVB BP_A6  VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_a7  HI_A7  LO_A7  SEL SELB DRV DRVB BP_A7  VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_a8  HI_A8  LO_A8  SEL SELB DRV DRVB BP_A8  VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_a9  HI_A9  LO_A9  SEL SELB DRV DRVB BP_A9  VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_a10 HI_A10 LO_A10 SEL SELB DRV DRVB BP_A10 VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_a11 HI_A11 LO_A11 SEL SELB DRV DRVB BP_A11 VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_a12 HI_A12 LO_A12 SEL SELB DRV DRVB BP_A12 VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_a13 HI_A13 LO_A13 SEL SELB DRV DRVB BP_A13 VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_a14 HI_A14 LO_A14 SEL SELB DRV DRVB BP_A14 VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_a15 HI_A15 LO_A15 SEL SELB DRV DRVB BP_A15 VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_b0  HI_B0  LO_B0  SEL SELB DRV DRVB BP_B0  VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_b1  HI_B1  LO_B1  SEL SELB DRV DRVB BP_B1  VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_b2  HI_B2  LO_B2  SEL SELB DRV DRVB BP_B2  VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_b3  HI_B3  LO_B3  SEL SELB DRV DRVB BP_B3  VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_b4  HI_B4  LO_B4  SEL SELB DRV DRVB BP_B4  VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_b5  HI_B5  LO_B5  SEL SELB DRV DRVB BP_B5  VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_b6  HI_B6  LO_B6  SEL SELB DRV DRVB BP_B6  VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_b7  HI_B7  LO_B7  SEL SELB DRV DRVB BP_B7  VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_b8  HI_B8  LO_B8  SEL SELB DRV DRVB BP_B8  VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_b9  HI_B9  LO_B9  SEL SELB DRV DRVB BP_B9  VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_b10 HI_B10 LO_B10 SEL SELB DRV DRVB BP_B10 VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_b11 HI_B11 LO_B11 SEL SELB DRV DRVB BP_B11 VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_b12 HI_B12 LO_B12 SEL SELB DRV DRVB BP_B12 VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_b13 HI_B13 LO_B13 SEL SELB DRV DRVB BP_B13 VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_b14 HI_B14 LO_B14 SEL SELB DRV DRVB BP_B14 VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_b15 HI_B15 LO_B15 SEL SELB DRV DRVB BP_B15 VREFP VREFM VREFN VDD VSS samos_dac_unit
+
+* unit capacitors, 9.6 um square for 0.1 % matching; top plates on SUM
+xcu_a0  SUM BP_A0  cap_cmim w=9.6u l=9.6u
+xcu_a1  SUM BP_A1  cap_cmim w=9.6u l=9.6u
+xcu_a2  SUM BP_A2  cap_cmim w=9.6u l=9.6u
+xcu_a3  SUM BP_A3  cap_cmim w=9.6u l=9.6u
+xcu_a4  SUM BP_A4  cap_cmim w=9.6u l=9.6u
+xcu_a5  SUM BP_A5  cap_cmim w=9.6u l=9.6u
+xcu_a6  SUM BP_A6  cap_cmim w=9.6u l=9.6u
+xcu_a7  SUM BP_A7  cap_cmim w=9.6u l=9.6u
+xcu_a8  SUM BP_A8  cap_cmim w=9.6u l=9.6u
+xcu_a9  SUM BP_A9  cap_cmim w=9.6u l=9.6u
+xcu_a10 SUM BP_A10 cap_cmim w=9.6u l=9.6u
+xcu_a11 SUM BP_A11 cap_cmim w=9.6u l=9.6u
+xcu_a12 SUM BP_A12 cap_cmim w=9.6u l=9.6u
+xcu_a13 SUM BP_A13 cap_cmim w=9.6u l=9.6u
+xcu_a14 SUM BP_A14 cap_cmim w=9.6u l=9.6u
+xcu_a15 SUM BP_A15 cap_cmim w=9.6u l=9.6u
+xcu_b0  SUM BP_B0  cap_cmim w=9.6u l=9.6u
+xcu_b1  SUM BP_B1  cap_cmim w=9.6u l=9.6u
+xcu_b2  SUM BP_B2  cap_cmim w=9.6u l=9.6u
+xcu_b3  SUM BP_B3  cap_cmim w=9.6u l=9.6u
+xcu_b4  SUM BP_B4  cap_cmim w=9.6u l=9.6u
+xcu_b5  SUM BP_B5  cap_cmim w=9.6u l=9.6u
+xcu_b6  SUM BP_B6  cap_cmim w=9.6u l=9.6u
+xcu_b7  SUM BP_B7  cap_cmim w=9.6u l=9.6u
+xcu_b8  SUM BP_B8  cap_cmim w=9.6u l=9.6u
+xcu_b9  SUM BP_B9  cap_cmim w=9.6u l=9.6u
+xcu_b10 SUM BP_B10 cap_cmim w=9.6u l=9.6u
+xcu_b11 SUM BP_B11 cap_cmim w=9.6u l=9.6u
+xcu_b12 SUM BP_B12 cap_cmim w=9.6u l=9.6u
+xcu_b13 SUM BP_B13 cap_cmim w=9.6u l=9.6u
+xcu_b14 SUM BP_B14 cap_cmim w=9.6u l=9.6u
+xcu_b15 SUM BP_B15 cap_cmim w=9.6u l=9.6u
+
+* feedback capacitor CF of 16 units, so that one unit moves HELD by 1 LSB
+xcf0  SUM HELD cap_cmim w=9.6u l=9.6u
+xcf1  SUM HELD cap_cmim w=9.6u l=9.6u
+xcf2  SUM HELD cap_cmim w=9.6u l=9.6u
+xcf3  SUM HELD cap_cmim w=9.6u l=9.6u
+xcf4  SUM HELD cap_cmim w=9.6u l=9.6u
+xcf5  SUM HELD cap_cmim w=9.6u l=9.6u
+xcf6  SUM HELD cap_cmim w=9.6u l=9.6u
+xcf7  SUM HELD cap_cmim w=9.6u l=9.6u
+xcf8  SUM HELD cap_cmim w=9.6u l=9.6u
+xcf9  SUM HELD cap_cmim w=9.6u l=9.6u
+xcf10 SUM HELD cap_cmim w=9.6u l=9.6u
+xcf11 SUM HELD cap_cmim w=9.6u l=9.6u
+xcf12 SUM HELD cap_cmim w=9.6u l=9.6u
+xcf13 SUM HELD cap_cmim w=9.6u l=9.6u
+xcf14 SUM HELD cap_cmim w=9.6u l=9.6u
+xcf15 SUM HELD cap_cmim w=9.6u l=9.6u
+
+* supply decoupling for the unit drivers and the phase generator
+xdecap0 VDD VSS cap_cmim w=58u l=58u                $ 5 pF, holds VDD through the 32 gate-drive edges
+xdecap1 VDD VSS cap_cmim w=58u l=58u                $ 5 pF
+
+* estimated wiring
+xwire_a0  BP_A0  VSS cparasitic c=6f
+xwire_a1  BP_A1  VSS cparasitic c=6f
+xwire_a2  BP_A2  VSS cparasitic c=6f
+xwire_a3  BP_A3  VSS cparasitic c=6f
+xwire_a4  BP_A4  VSS cparasitic c=6f
+xwire_a5  BP_A5  VSS cparasitic c=6f
+xwire_a6  BP_A6  VSS cparasitic c=6f
+xwire_a7  BP_A7  VSS cparasitic c=6f
+xwire_a8  BP_A8  VSS cparasitic c=6f
+xwire_a9  BP_A9  VSS cparasitic c=6f
+xwire_a10 BP_A10 VSS cparasitic c=6f
+xwire_a11 BP_A11 VSS cparasitic c=6f
+xwire_a12 BP_A12 VSS cparasitic c=6f
+xwire_a13 BP_A13 VSS cparasitic c=6f
+xwire_a14 BP_A14 VSS cparasitic c=6f
+xwire_a15 BP_A15 VSS cparasitic c=6f
+xwire_b0  BP_B0  VSS cparasitic c=6f
+xwire_b1  BP_B1  VSS cparasitic c=6f
+xwire_b2  BP_B2  VSS cparasitic c=6f
+xwire_b3  BP_B3  VSS cparasitic c=6f
+xwire_b4  BP_B4  VSS cparasitic c=6f
+xwire_b5  BP_B5  VSS cparasitic c=6f
+xwire_b6  BP_B6  VSS cparasitic c=6f
+xwire_b7  BP_B7  VSS cparasitic c=6f
+xwire_b8  BP_B8  VSS cparasitic c=6f
+xwire_b9  BP_B9  VSS cparasitic c=6f
+xwire_b10 BP_B10 VSS cparasitic c=6f
+xwire_b11 BP_B11 VSS cparasitic c=6f
+xwire_b12 BP_B12 VSS cparasitic c=6f
+xwire_b13 BP_B13 VSS cparasitic c=6f
+xwire_b14 BP_B14 VSS cparasitic c=6f
+xwire_b15 BP_B15 VSS cparasitic c=6f
+xwire_sum  SUM  VSS cparasitic c=150f
+xwire_held HELD VSS cparasitic c=50f
+.ends samos_dac

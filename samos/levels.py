@@ -1,0 +1,123 @@
+# ------------------------------------------------------------------------------
+# levels.py  held levels, pulse areas and linearity per conversion
+# ------------------------------------------------------------------------------
+"""Per-conversion figures of the held charge-amplifier output.
+
+A conversion runs from one rising CLK to the next. Its code and parity are read
+from the bench's copy of the encoder's input (bits applied3 to applied0 and odd),
+which holds through the drive phase of the conversion that it encodes.
+"""
+
+import dataclasses
+
+import numpy as np
+
+from . import waveform
+
+LSB = 0.5 / 16
+CODES = range(-8, 8)
+
+
+class LevelsError(Exception):
+    """The record lacks a code, or holds one that a figure cannot use."""
+
+
+@dataclasses.dataclass
+class Conversion:
+    start: float
+    code: int
+    odd: bool
+    level: float
+    area: float
+
+
+def conversions(table, vdd, settle_before_fall=5e-9):
+    """Every whole conversion in the table, with its held level and pulse area.
+
+    The level is HELD just before CLK falls, at the end of the drive. The area is the
+    integral of HELD - VCM over the whole period, which is what the filter sees.
+    """
+    time, threshold = table["time"], vdd / 2
+    rises = waveform.crossings(time, table["clk"], threshold, rising=True)
+    falls = waveform.crossings(time, table["clk"], threshold, rising=False)
+    found = []
+    for start, stop in zip(rises[:-1], rises[1:]):
+        fall = falls[(falls > start) & (falls < stop)]
+        if len(fall) != 1:
+            raise LevelsError(f"the period from {start:g} s has {len(fall)} falling CLK edges")
+        middle = (start + fall[0]) / 2
+        bits = [waveform.value_at(time, table[f"applied{bit}"], middle) > threshold for bit in range(4)]
+        code = sum(bit << index for index, bit in enumerate(bits))
+        code -= 16 * (code >= 8)
+        odd = bool(waveform.value_at(time, table["odd"], middle) > threshold)
+        level = float(waveform.value_at(time, table["held"], fall[0] - settle_before_fall))
+        area = waveform.integral(time, table["held"] - table["vcm"], start, stop)
+        found.append(Conversion(start, code, odd, level, area))
+    return found
+
+
+def by_code(found, skip=2):
+    """{(code, odd): conversion}, the last of each, leaving out the first conversions."""
+    table = {}
+    for conversion in found[skip:]:
+        table[(conversion.code, conversion.odd)] = conversion
+    if missing := [(code, odd) for code in CODES for odd in (False, True) if (code, odd) not in table]:
+        raise LevelsError(f"the record has no conversion of code {missing[0][0]} with odd = {missing[0][1]}")
+    return table
+
+
+def inl_lsb(levels):
+    """Largest endpoint-fit INL of {code: level}, in LSB of the fitted line."""
+    step = (levels[7] - levels[-8]) / 15
+    if step == 0:
+        raise LevelsError("the levels of codes -8 and +7 are equal")
+    return max(abs(levels[code] - levels[-8] - (code + 8) * step) / abs(step) for code in CODES)
+
+
+def level_error_lsb(levels, zero):
+    """Largest distance of {code: level} from VCM-relative ideal levels, in nominal LSB.
+
+    The ideal level of code k is the code-0 level minus k LSB, since offset is not bound.
+    """
+    return max(abs(levels[code] - zero + code * LSB) / LSB for code in CODES)
+
+
+def area_deviation_fs(areas):
+    """Largest deviation of {(code, odd): area} from its least-squares line, over full scale.
+
+    Full scale is the fitted area of 16 LSB, the whole code range.
+    """
+    codes = np.array([code for code, _ in areas], dtype=float)
+    values = np.array(list(areas.values()))
+    slope, offset = np.polyfit(codes, values, 1)
+    if slope == 0:
+        raise LevelsError("the areas do not change with the code")
+    return float(np.max(np.abs(values - (offset + slope * codes))) / abs(16 * slope))
+
+
+def settling(table, vdd, codes=(7, -8), band=0.5e-3, before_fall=2e-9):
+    """{code: longest settling time} from the drive edge until HELD stays within band.
+
+    The final level is HELD just before CLK falls. The drive edge is the rising DRV
+    line of the phase generator in that conversion.
+    """
+    time, threshold = table["time"], vdd / 2
+    drive_edges = waveform.crossings(time, table["drv"], threshold, rising=True)
+    falls = waveform.crossings(time, table["clk"], threshold, rising=False)
+    worst = {}
+    for conversion in conversions(table, vdd)[2:]:
+        if conversion.code not in codes:
+            continue
+        fall = falls[falls > conversion.start][0]
+        edges = drive_edges[(drive_edges > conversion.start) & (drive_edges < fall)]
+        if len(edges) != 1:
+            raise LevelsError(f"the conversion from {conversion.start:g} s has {len(edges)} drive edges")
+        stop = fall - before_fall
+        inside = (time >= edges[0]) & (time <= stop)
+        final = waveform.value_at(time, table["held"], stop)
+        away = np.flatnonzero(np.abs(table["held"][inside] - final) > band)
+        last = time[inside][away[-1]] if len(away) else edges[0]
+        worst[conversion.code] = max(worst.get(conversion.code, 0.0), last - edges[0])
+    if missing := [code for code in codes if code not in worst]:
+        raise LevelsError(f"the record has no conversion of code {missing[0]}")
+    return worst

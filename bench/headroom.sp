@@ -23,7 +23,7 @@ cload out 0 20p
 .csparam high_start={high_start}
 .csparam low_start={low_start}
 .csparam finish={finish}
-.tran 10n {finish}
+.tran 10n {finish} 0 {max_step}
 
 .control
 save v(xsamos.held) v(out)
@@ -31,7 +31,7 @@ save v(xsamos.held) v(out)
 + @n.xsamos.xamp.xm7.nsg13_lv_nmos[vds] @n.xsamos.xamp.xm7.nsg13_lv_nmos[vdss]
 + @n.xsamos.xfilter.xamp.xmpullup.nsg13_lv_pmos[vds] @n.xsamos.xfilter.xamp.xmpullup.nsg13_lv_pmos[vdss]
 + @n.xsamos.xfilter.xamp.xmpulldown.nsg13_lv_nmos[vds] @n.xsamos.xfilter.xamp.xmpulldown.nsg13_lv_nmos[vdss]
-set xtrtol=7
+set xtrtol=14
 run
 
 let amp_p = abs(@n.xsamos.xamp.xm6.nsg13_lv_pmos[vds]) - @n.xsamos.xamp.xm6.nsg13_lv_pmos[vdss]

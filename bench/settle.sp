@@ -17,11 +17,11 @@ cload out 0 20p
 
 * two rounds of the five-conversion pattern after two leading zeros
 .param finish={clock_start + 13*500n}
-.tran 10n {finish}
+.tran 10n {finish} 0 {max_step}
 
 .control
 save v(clk) v(xsamos.held) v(xsamos.xdac.drv) v(vcm) v(odd) v(applied0) v(applied1) v(applied2) v(applied3)
-set xtrtol=7
+set xtrtol=14
 run
 let clk = v(clk)
 let held = v(xsamos.held)

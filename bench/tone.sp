@@ -25,13 +25,11 @@ cload out 0 20p
 .csparam vrefm_level={vrefm_level}
 .csparam vrefn_level={vrefn_level}
 .csparam vcm_level={vcm_level}
-* XSPICE would cut trtol to 1, which triples the time points of this long
-* record; the rig's breakpoints keep the edges resolved.
-.tran 10n {finish + 10n}
+.tran 10n {finish + 10n} 0 {max_step}
 
 .control
 save v(clk) v(out) i(vsupply) i(vrefp) i(vrefm) i(vrefn) i(vvcm)
-set xtrtol=7
+set xtrtol=14
 run
 
 meas tran idd   avg i(vsupply) from=$&settled to=$&finish

@@ -71,6 +71,22 @@ fault of the circuit, but each stopped a bench.
      - A bench breakpoint source (1 ns apart in the windows after each clock edge
        where the delayed edges fall) keeps the steps small there. It drives only
        its own resistor.
+   * - With gear and the breakpoints, transients still stopped with 'timestep
+       too small ... cause unrecorded', about once per 100 to 200 us simulated.
+       At fast_cold and slow_cold they fell 65 and 98 ns after CLK rose, 46 ns
+       after it fell, and 96 ns after it fell: where the charge amplifier leaves
+       its slew, and where the zero-phase edge follows its RC ramp.
+     - The kit's transistors are OSDI models. Read in ngspice's OSDI load, they
+       start Newton's iteration from the last solution, and a retry after a
+       failed step from the failed iterate. A step of 7 ns across such an event
+       failed, and every shorter retry then failed too. Runs with xtrtol of 14
+       and 28 and no step limit failed in 3 of 6 tone records; breakpoints 1 ns
+       apart over 250 to 420 ns alone did not help.
+     - The decks pass a longest step of 2 ns to .tran, the breakpoints are 2 ns
+       apart over the return of the plates, and xtrtol is 14. Tone records of
+       this setting ran to the end at typ, slow_cold and fast_cold (scratch runs
+       before the sign-off run, about 30 minutes each with seven runs sharing
+       the machine).
    * - The operating point failed at slow_cold (gmin and source stepping).
      - The beta multiplier loaded by the amplifiers' large diodes did not
        converge by gmin stepping, and source stepping then failed in the array's
@@ -80,7 +96,8 @@ fault of the circuit, but each stopped a bench.
    * - With XSPICE present, trtol fell to 1 and the tone record took three times
        as many time points.
      - ngspice lowers trtol for circuits with A devices.
-     - The decks set xtrtol=7, the default of plain circuits.
+     - The decks set xtrtol (7 at first, the default of plain circuits; 14 with
+       the step limit above).
    * - The first stability bench showed crossovers ten times too low.
      - Its four loop copies shared a VCM node with 1 kOhm and 10 pF, which coupled
        the injections between copies.

@@ -42,7 +42,7 @@ cover it, and signoff/pending lists it.
      - serious
      - The return mirrors the drive by charge transfer, and the reset closes
        100 to 150 ns after CLK falls. Pulse area budgeted at 1e-4 of full scale.
-     - Row pulse_area (bench area, every corner). Not met yet.
+     - Row pulse_area (bench full, every corner). Not met yet.
    * - R3
      - A lower VCM put HELD below 4 UT across the output NMOS at slow_hot, and
        the loaded gain fell to 57 to 65 dB.
@@ -61,7 +61,7 @@ cover it, and signoff/pending lists it.
      - The filter's input resistor limits the charge amplifier's second-stage gain.
      - moderate
      - Every charge-amplifier bench keeps the filter attached; 240 uA budget.
-     - Benches stab, settle, inl, full and area all carry the filter with its
+     - Benches stab, settle, inl and full all carry the filter with its
        rated load.
    * - R6
      - A weak VREFM or reset gate at slow_cold leaves a residue that follows the

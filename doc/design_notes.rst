@@ -87,7 +87,7 @@ fault of the circuit, but each stopped a bench.
        this setting ran to the end at typ, slow_cold and fast_cold (scratch runs
        before the sign-off run, about 30 minutes each with seven runs sharing
        the machine), and every transient run of the CI run on commit e68093f
-       ran to the end: 24 whole-circuit code records, four headroom records
+       ran to the end: 20 whole-circuit code and step records, four headroom records
        and the tone record.
    * - The operating point failed at slow_cold (gmin and source stepping).
      - The beta multiplier loaded by the amplifiers' large diodes did not

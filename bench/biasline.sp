@@ -4,7 +4,7 @@
 vsupply vdd 0 {vdd}
 
 * receivers: the charge amplifier as a follower and the loaded filter
-vvcm  vcm 0 0.4
+vvcm  vcm 0 0.45
 xamp    vdd 0 ca_rx vcm held held samos_charge_amp
 xfilter vdd 0 filter_rx vcm held out samos_filter
 rload   out 0 10k

@@ -4,8 +4,8 @@
 * The sine at HELD is the averaged -1 dBFS return-to-zero signal, 7.13 LSB at
 * half duty, from the charge amplifier's closed-loop output impedance of 50 Ohm.
 vsupply vdd 0 {vdd}
-vvcm    vcm 0 0.4
-vheld   held_source 0 sin(0.4 0.1114 15.625k 0 0 0)
+vvcm    vcm 0 0.45
+vheld   held_source 0 sin(0.45 0.1114 15.625k 0 0 0)
 rheld   held_source held 50
 xfilter vdd 0 ibias_filter vcm held out samos_filter
 rload   out 0 10k

@@ -10,7 +10,7 @@ vsupply vdd 0 {vdd}
 vrefp vrefp 0 1.0
 vrefm vrefm 0 0.5
 vrefn vrefn 0 0
-vvcm  vcm 0 dc 0.4 ac 1
+vvcm  vcm 0 dc 0.45 ac 1
 vclock clk 0 0
 xsamos vdd 0 vrefp vrefm vrefn vcm clk
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0

@@ -6,7 +6,7 @@
 * ------------------------------------------------------------------------------
 * Supply and references
 * ------------------------------------------------------------------------------
-.param vrefp_level=1.0 vrefm_level=0.5 vrefn_level=0 vcm_level=0.4
+.param vrefp_level=1.0 vrefm_level=0.5 vrefn_level=0 vcm_level=0.45
 
 vsupply vdd_source   0 {vdd}
 rsupply vdd_source   vdd   1

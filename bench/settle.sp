@@ -20,13 +20,13 @@ cload out 0 20p
 .tran 10n {finish} 0 {max_step}
 
 .control
-save v(clk) v(xsamos.held) v(xsamos.xdac.drv) v(vcm) v(odd) v(applied0) v(applied1) v(applied2) v(applied3)
+save v(clk) v(xsamos.held) v(xsamos.drv) v(vcm) v(odd) v(applied0) v(applied1) v(applied2) v(applied3)
 set xtrtol=14
 run
 let clk = v(clk)
 let held = v(xsamos.held)
 let vcm = v(vcm)
-let drv = v(xsamos.xdac.drv)
+let drv = v(xsamos.drv)
 let odd = v(odd)
 let applied0 = v(applied0)
 let applied1 = v(applied1)

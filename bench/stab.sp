@@ -8,12 +8,13 @@
 * path in the drive phase, so an inductor holds it at DC only, with HELD offset
 * to the drive level of the code; at 10 kHz it is 60 GOhm, far above CF.
 .subckt stab_array VDD VSS VREFP VREFM VREFN CLK HIA LOB SN HELD IBIAS_CA IBIAS_FILTER
-xdac VDD VSS VREFP VREFM VREFN CLK
+xdac VDD VSS VREFP VREFM VREFN SEL SELB DRV DRVB
 + HIA HIA HIA HIA HIA HIA HIA VSS VSS VSS VSS VSS VSS VSS VSS VSS
 + VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
 + VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
 + LOB LOB LOB LOB LOB LOB LOB LOB VSS VSS VSS VSS VSS VSS VSS VSS
-+ SN HELD PH_ZERO PH_ZERO_B LOGIC_CLK samos_dac
++ SN HELD samos_dac
+xphase  VDD VSS CLK SEL SELB DRV DRVB PH_ZERO PH_ZERO_B LOGIC_CLK samos_phase
 xreset  VDD VSS SN HELD PH_ZERO PH_ZERO_B samos_reset
 xbias   VDD VSS IBIAS_CA IBIAS_FILTER samos_bias
 xwlogic LOGIC_CLK VSS cparasitic c=40f
@@ -51,7 +52,7 @@ vsupply vdd 0 {vdd}
 vrefp vrefp 0 1.0
 vrefm vrefm 0 0.5
 vrefn vrefn 0 0
-vvcm  vcm 0 0.4
+vvcm  vcm 0 0.45
 vclock clk 0 {clk_level}
 vhi    hia 0 {hi_level}
 vlo    lob 0 {lo_level}

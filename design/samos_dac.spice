@@ -1,99 +1,6 @@
 * ------------------------------------------------------------------------------
-* samos_dac.spice  split capacitor array, drivers and phase generator
+* samos_dac.spice  split capacitor array and its unit drivers
 * ------------------------------------------------------------------------------
-
-* ------------------------------------------------------------------------------
-* Logic cells
-* ------------------------------------------------------------------------------
-.subckt samos_dac_inv A Y VDD VSS wn=0.5u wp=1u l=0.13u
-xn Y A VSS VSS sg13_lv_nmos w={wn} l={l} as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
-xp Y A VDD VDD sg13_lv_pmos w={wp} l={l} as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
-.ends samos_dac_inv
-
-.subckt samos_dac_nand2 A B Y VDD VSS wn=1u wp=1u
-xna Y   A mid VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
-xnb mid B VSS VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
-xpa Y   A VDD VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
-xpb Y   B VDD VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
-.ends samos_dac_nand2
-
-.subckt samos_dac_nor2 A B Y VDD VSS wn=0.5u wp=2u
-xna Y   A VSS VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
-xnb Y   B VSS VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
-xpa mid A VDD VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
-xpb Y   B mid VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
-.ends samos_dac_nor2
-
-* Non-inverting delay of at least 3 ns at fast_cold. rppd is used because
-* its value moves least over temperature.
-.subckt samos_dac_delay A Y VDD VSS
-xin  A   ab  VDD VSS samos_dac_inv
-xr   ab  rc  VSS rppd w=0.5u l=77u                 $ 40 kOhm with the cap below, tau 6 ns
-xc   rc  VSS cap_cmim w=10u l=10u                  $ 150 fF
-xout rc  Y   VDD VSS samos_dac_inv wn=0.3u wp=0.6u l=0.5u   $ long L limits crowbar on the slow edge
-.ends samos_dac_delay
-
-* ------------------------------------------------------------------------------
-* Phase generator
-* ------------------------------------------------------------------------------
-.subckt samos_dac_phase CLK PH_ZERO PH_ZERO_B SEL SELB DRV DRVB LOGIC_CLK VDD VSS
-
-* clock input
-xckin  CLK ckb  VDD VSS samos_dac_inv
-xckbuf ckb ck   VDD VSS samos_dac_inv wn=1u wp=2u
-
-* zero-phase delay
-* X is pulled up as CLK rises and falls through the resistor after CLK falls,
-* so the reset closes about 120 ns after the falling edge and opens at once
-* after the rising edge.
-xzp    zx  ckb VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ charges 1.35 pF in about 3 ns
-xzn    zr  ckb VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ far below the resistor
-xzr    zx  zr  VSS rppd w=0.5u l=220u              $ 112 kOhm, about 122 ns to the inverter threshold at typ
-xzc    zx  VSS cap_cmim w=30u l=30u                $ 1.35 pF
-xzs1   zx  zxb VDD VSS samos_dac_inv wn=0.3u wp=1.2u l=1u      $ long L limits crowbar on the slow ramp, wide P centres the threshold
-xzs2   zxb zd  VDD VSS samos_dac_inv
-xzs3   zd  zdb VDD VSS samos_dac_inv
-xzs4   zd  PH_ZERO   VDD VSS samos_dac_inv wn=2u wp=4u          $ drives the reset NMOS
-xzs5   zdb PH_ZERO_B VDD VSS samos_dac_inv wn=2u wp=4u          $ drives the reset PMOS
-
-* drive and select with 3 ns between edges
-xdz    zd     zopen  VDD VSS samos_dac_delay
-xdsel  selr   seld   VDD VSS samos_dac_delay
-xddrv  drvr   drvd   VDD VSS samos_dac_delay
-xsa    ck     zopen  sela   VDD VSS samos_dac_nand2
-xsb    drvd   holdb  VDD VSS samos_dac_inv
-xsc    sela   holdb  selr   VDD VSS samos_dac_nand2
-xda    ck     seld   drvn   VDD VSS samos_dac_nand2
-xdr    drvn   drvr   VDD VSS samos_dac_inv
-
-* global drive lines; DRVB trails DRV, and SEL trails SELB so that the mid PMOS
-* and the dummy switch after the mid NMOS has let go of a floating plate
-xs1    selr   s1     VDD VSS samos_dac_inv wn=1u wp=2u
-xs2    s1     s2     VDD VSS samos_dac_inv wn=2u wp=4u
-xs3    s2     s3     VDD VSS samos_dac_inv wn=1u wp=2u
-xselb  s2     SELB   VDD VSS samos_dac_inv wn=8u wp=16u         $ 32 mid NMOS gates, about 1.9 pF
-xsel   s3     SEL    VDD VSS samos_dac_inv wn=8u wp=16u         $ 32 mid PMOS and dummy gates, about 1.5 pF
-xd1    drvr   d1     VDD VSS samos_dac_inv wn=1u wp=2u
-xd2    d1     d2     VDD VSS samos_dac_inv wn=1u wp=2u
-xdrvb  d2     DRVB   VDD VSS samos_dac_inv wn=4u wp=8u          $ 32 up PMOS gates, about 0.5 pF
-xdrv   d1     DRV    VDD VSS samos_dac_inv wn=2u wp=4u          $ 32 down NMOS gates, about 0.2 pF
-
-* rotator clock, 3 ns after the mid gates close
-xla    selr   ck     lclkb  VDD VSS samos_dac_nor2
-xld    lclkb  lclkd  VDD VSS samos_dac_delay
-xlbuf1 lclkd  lclkdb VDD VSS samos_dac_inv
-xlbuf2 lclkdb LOGIC_CLK VDD VSS samos_dac_inv wn=1u wp=2u
-
-* wiring
-xw_sel    SEL       VSS cparasitic c=80f
-xw_selb   SELB      VSS cparasitic c=80f
-xw_drv    DRV       VSS cparasitic c=80f
-xw_drvb   DRVB      VSS cparasitic c=80f
-xw_zero   PH_ZERO   VSS cparasitic c=30f
-xw_zerob  PH_ZERO_B VSS cparasitic c=30f
-xw_logic  LOGIC_CLK VSS cparasitic c=40f   $ route to the encoder
-.ends samos_dac_phase
-
 * ------------------------------------------------------------------------------
 * Unit driver
 * ------------------------------------------------------------------------------
@@ -105,8 +12,10 @@ xw_logic  LOGIC_CLK VSS cparasitic c=40f   $ route to the encoder
 .subckt samos_dac_unit HI LO SEL SELB DRV DRVB BP VREFP VREFM VREFN VDD VSS
 
 * code bit complements
-xhib  HI  hib VDD VSS samos_dac_inv
-xlob  LO  lob VDD VSS samos_dac_inv
+xhibn hib HI VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xhibp hib HI VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlobn lob LO VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xlobp lob LO VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * drive to VREFP and VREFN
 * The globally gated devices sit on the reference side, so that their gate
@@ -131,14 +40,12 @@ xhp2  hpm  LO   VREFM VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u p
 * ------------------------------------------------------------------------------
 * Array
 * ------------------------------------------------------------------------------
-.subckt samos_dac VDD VSS VREFP VREFM VREFN CLK
+.subckt samos_dac VDD VSS VREFP VREFM VREFN SEL SELB DRV DRVB
 + HI_A0 HI_A1 HI_A2 HI_A3 HI_A4 HI_A5 HI_A6 HI_A7 HI_A8 HI_A9 HI_A10 HI_A11 HI_A12 HI_A13 HI_A14 HI_A15
 + LO_A0 LO_A1 LO_A2 LO_A3 LO_A4 LO_A5 LO_A6 LO_A7 LO_A8 LO_A9 LO_A10 LO_A11 LO_A12 LO_A13 LO_A14 LO_A15
 + HI_B0 HI_B1 HI_B2 HI_B3 HI_B4 HI_B5 HI_B6 HI_B7 HI_B8 HI_B9 HI_B10 HI_B11 HI_B12 HI_B13 HI_B14 HI_B15
 + LO_B0 LO_B1 LO_B2 LO_B3 LO_B4 LO_B5 LO_B6 LO_B7 LO_B8 LO_B9 LO_B10 LO_B11 LO_B12 LO_B13 LO_B14 LO_B15
-+ SUM HELD PH_ZERO PH_ZERO_B LOGIC_CLK
-
-xphase CLK PH_ZERO PH_ZERO_B SEL SELB DRV DRVB LOGIC_CLK VDD VSS samos_dac_phase
++ SUM HELD
 
 * unit drivers, sub-array A then B
 xunit_a0  HI_A0  LO_A0  SEL SELB DRV DRVB BP_A0  VREFP VREFM VREFN VDD VSS samos_dac_unit
@@ -225,10 +132,6 @@ xcf12 SUM HELD cap_cmim w=9.6u l=9.6u
 xcf13 SUM HELD cap_cmim w=9.6u l=9.6u
 xcf14 SUM HELD cap_cmim w=9.6u l=9.6u
 xcf15 SUM HELD cap_cmim w=9.6u l=9.6u
-
-* supply decoupling for the unit drivers and the phase generator
-xdecap0 VDD VSS cap_cmim w=58u l=58u                $ 5 pF, holds VDD through the 32 gate-drive edges
-xdecap1 VDD VSS cap_cmim w=58u l=58u                $ 5 pF
 
 * estimated wiring
 xwire_a0  BP_A0  VSS cparasitic c=6f

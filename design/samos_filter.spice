@@ -68,7 +68,7 @@ XWTAIL      TAIL     VSS      cparasitic c=1.5p  ; n-well of the input pair
 * Every filter resistor is built from one 6 kOhm rsil unit so that R2/R1 = 2
 * tracks. R1 = 12 kOhm loads HELD with about 21 uA at typ and 31 uA at
 * fast_cold. XRREST pulls a fixed current out of INN, which sets OUT at rest
-* 0.15 V above VCM.
+* 0.10 V above VCM.
 XR1A        HELD     TAP1     VSS   rsil w=1u l=873u b=0  ; R1, first of two units
 XR1B        TAP1     MIDDLE   VSS   rsil w=1u l=873u b=0  ; R1, second unit
 XR2A        MIDDLE   TAP2A    VSS   rsil w=1u l=873u b=0  ; R2, unit 1 of 4
@@ -76,7 +76,7 @@ XR2B        TAP2A    TAP2B    VSS   rsil w=1u l=873u b=0  ; R2, unit 2 of 4
 XR2C        TAP2B    TAP2C    VSS   rsil w=1u l=873u b=0  ; R2, unit 3 of 4
 XR2D        TAP2C    OUT      VSS   rsil w=1u l=873u b=0  ; R2, unit 4 of 4
 XR3         MIDDLE   INN      VSS   rsil w=1u l=873u b=0  ; R3, one unit
-XRREST      INN      VSS      VSS   rsil w=0.5u l=8320u b=0  ; 112 kOhm for a 0.55 V rest
+XRREST      INN      VSS      VSS   rsil w=0.5u l=14190u b=0  ; 191 kOhm for a 0.55 V rest at VCM = 0.45 V
 
 * C1, 36 units of 7.15 pF (257 pF)
 XC1_01     MIDDLE   VSS      cap_cmim w=69u l=69u  ; C1 unit, under the 8 pF PCell limit

@@ -7,10 +7,10 @@ CONFIG   := signoff/samos.toml
 
 ROTATOR   := rtl/samos_rotator.sv
 BENCH_HDL := bench/hdl/samos_tone.sv bench/hdl/samos_modulator.sv
-STIMULI   := tone levels steps hold
+STIMULI   := tone levels steps hold once
 COSIM     := $(STIMULI:%=build/cosim/%.vvp)
 
-.PHONY: all build smoke pytest check signoff test sim tone-corners plots clean
+.PHONY: all build smoke pytest check signoff test sim tone-corners crossings plots clean
 
 all: build
 
@@ -23,6 +23,7 @@ stimulus_tone   := 0
 stimulus_levels := 1
 stimulus_steps  := 2
 stimulus_hold   := 3
+stimulus_once   := 4
 
 build/cosim/%.vvp: $(ROTATOR) $(BENCH_HDL) bench/hdl/samos_cosim.sv
 	@mkdir -p $(@D)
@@ -63,6 +64,15 @@ sim: build
 
 tone-corners: build
 	signoff sim $(CONFIG) tone --corner slow_hot,slow_cold,fast_cold
+
+# Each block's shortest bench at slow_cold and at the crossings of corners
+CROSSINGS       := slow_cold,fast_hot_lowv,slow_hot_fast_passives,fast_cold_slow_passives
+CROSSING_BENCHES := stab noise startup biasline filterhd settle edge
+
+crossings: build
+	for bench in $(CROSSING_BENCHES); do \
+	    signoff sim bench/crossings.toml $$bench --corner $(CROSSINGS) || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -1,7 +1,22 @@
 * ------------------------------------------------------------------------------
-* samos_rig.spice  supplies, references, clock and encoder for benches
+* samos_rig.spice  whole circuit with supplies, clock and encoder
 * ------------------------------------------------------------------------------
-* The deck defines .model cosim (the encoder image) and .param clock_start.
+* The deck defines .model cosim (the encoder image) and .param clock_start and
+* clock_pulses (the number of clock periods, 0 for a clock that never stops).
+
+* ------------------------------------------------------------------------------
+* Circuit and rated load
+* ------------------------------------------------------------------------------
+xsamos vdd 0 vrefp vrefm vrefn vcm clk
++ hi_a0 hi_a1 hi_a2 hi_a3 hi_a4 hi_a5 hi_a6 hi_a7 hi_a8 hi_a9 hi_a10 hi_a11 hi_a12 hi_a13 hi_a14 hi_a15
++ lo_a0 lo_a1 lo_a2 lo_a3 lo_a4 lo_a5 lo_a6 lo_a7 lo_a8 lo_a9 lo_a10 lo_a11 lo_a12 lo_a13 lo_a14 lo_a15
++ hi_b0 hi_b1 hi_b2 hi_b3 hi_b4 hi_b5 hi_b6 hi_b7 hi_b8 hi_b9 hi_b10 hi_b11 hi_b12 hi_b13 hi_b14 hi_b15
++ lo_b0 lo_b1 lo_b2 lo_b3 lo_b4 lo_b5 lo_b6 lo_b7 lo_b8 lo_b9 lo_b10 lo_b11 lo_b12 lo_b13 lo_b14 lo_b15
++ out logic_clk samos
+
+* rated load
+rload out 0 10k
+cload out 0 20p
 
 * ------------------------------------------------------------------------------
 * Supply and references
@@ -23,7 +38,7 @@ cvcm    vcm          0     10p
 * ------------------------------------------------------------------------------
 * Clock and encoder reset
 * ------------------------------------------------------------------------------
-vclock clk_source 0 pulse(0 {vdd} {clock_start} 1n 1n 249n 500n)
+vclock clk_source 0 pulse(0 {vdd} {clock_start} 1n 1n 249n 500n {clock_pulses})
 rclock clk_source clk 500
 * The reset pulses low after a high start, because d_cosim passes no edge at
 * time zero and the registers would otherwise stay unknown.

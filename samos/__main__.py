@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
 # __main__.py  command line of the Samos measurements
 # ------------------------------------------------------------------------------
-"""python3 -m samos tone|levels|sqnr ...: print figures as 'name = value'."""
+"""python3 -m samos tone|levels|inl|settle|sqnr ...: print figures as 'name = value'."""
 
 import argparse
 import os
@@ -14,6 +14,7 @@ from . import design, levels, spectrum, waveform
 
 TONE_PERIOD = 128
 SETTLING = 40
+BAND = 20e3
 
 
 def tone(arguments):
@@ -22,7 +23,7 @@ def tone(arguments):
     if len(rises) < SETTLING + 1:
         raise spectrum.SpectrumError(f"only {len(rises)} clock periods, {SETTLING} are needed to settle")
     start = rises[SETTLING]
-    stop = start + 2 * TONE_PERIOD * design.PERIOD
+    stop = start + TONE_PERIOD * design.PERIOD
     frequency = design.CLOCK_HZ / TONE_PERIOD
     measured = spectrum.tone_amplitude(table["time"], table["out"], frequency, start, stop)
     expected = design.tone_amplitude(frequency)
@@ -43,20 +44,40 @@ def held_levels(arguments):
     worst_level = max(levels.level_error_lsb({code: found[(code, odd)].level for code in levels.CODES}, zero) for odd in (False, True))
     print(f"inl_lsb = {worst_inl:.6g}")
     print(f"level_error_lsb = {worst_level:.6g}")
-    print(f"area_deviation_fs = {levels.area_deviation_fs({key: value.area for key, value in found.items()}):.6g}")
+    areas = {key: value.area for key, value in found.items()}
+    print(f"area_deviation_fs = {levels.area_deviation_fs(areas):.6g}")
+    if arguments.codes:
+        predicted = levels.area_sequence(read_codes(arguments.codes), areas)
+        harmonics = spectrum.harmonics_dbc(predicted, arguments.cycles)
+        print(f"area_hd2_dbc = {harmonics[2]:.6g}")
+        print(f"area_hd3_dbc = {harmonics[3]:.6g}")
+        print(f"area_hd_dbc = {max(harmonics.values()):.6g}")
+        print(f"area_sndr_db = {spectrum.inband_ratio_db(predicted, arguments.cycles, BAND / design.CLOCK_HZ):.6g}")
+
+
+def inl(arguments):
+    names = ["clk", "held", "vcm", "odd"] + [f"applied{bit}" for bit in range(4)]
+    table = waveform.read(Path(arguments.folder) / "levels.txt", names)
+    print(f"inl_lsb = {levels.inl_lsb(levels.each_code(levels.conversions(table, arguments.vdd))):.6g}")
+
+
+PLATES = [f"bp_{side}{unit}" for side in "ab" for unit in range(16)]
 
 
 def settle(arguments):
-    names = ["clk", "held", "drv", "vcm", "odd"] + [f"applied{bit}" for bit in range(4)]
+    names = ["clk", "held", "drv", "vcm", "vrefm", "odd"] + [f"applied{bit}" for bit in range(4)] + PLATES
     table = waveform.read(Path(arguments.folder) / "settle.txt", names)
     worst = levels.settling(table, arguments.vdd)
     print(f"settle_up_ns = {worst[7] * 1e9:.6g}")
     print(f"settle_down_ns = {worst[-8] * 1e9:.6g}")
     print(f"settle_ns = {max(worst.values()) * 1e9:.6g}")
+    code0, plate = levels.residues(table, arguments.vdd, PLATES)
+    print(f"residue_code0_mv = {code0 * 1e3:.6g}")
+    print(f"residue_plate_mv = {plate * 1e3:.6g}")
 
 
-def sqnr(arguments):
-    path = Path(arguments.codes)
+def read_codes(name):
+    path = Path(name)
     if not path.is_file():
         raise spectrum.SpectrumError(f"{path}: no such file")
     try:
@@ -65,18 +86,25 @@ def sqnr(arguments):
         raise spectrum.SpectrumError(f"{path}: {error}") from None
     if codes.ndim != 1 or np.any(codes != np.round(codes)) or np.any((codes < -8) | (codes > 7)):
         raise spectrum.SpectrumError(f"{path}: every line must hold one code from -8 to +7")
-    print(f"sqnr_db = {spectrum.inband_ratio_db(codes, arguments.cycles, 20e3 / design.CLOCK_HZ):.6g}")
+    return codes.astype(int)
+
+
+def sqnr(arguments):
+    codes = read_codes(arguments.codes)
+    print(f"sqnr_db = {spectrum.inband_ratio_db(codes, arguments.cycles, BAND / design.CLOCK_HZ):.6g}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m samos")
     commands = parser.add_subparsers(dest="command", required=True)
     supply = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    for name, function in (("tone", tone), ("levels", held_levels), ("settle", settle)):
+    for name, function in (("tone", tone), ("levels", held_levels), ("inl", inl), ("settle", settle)):
         command = commands.add_parser(name)
         command.add_argument("folder")
         command.add_argument("--vdd", type=float, default=supply)
         command.set_defaults(function=function)
+    commands.choices["levels"].add_argument("--codes", help="modulator codes whose pulse areas give the predicted harmonics")
+    commands.choices["levels"].add_argument("--cycles", type=int, default=33)
     command = commands.add_parser("sqnr")
     command.add_argument("codes")
     command.add_argument("--cycles", type=int, default=33)

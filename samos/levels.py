@@ -66,6 +66,24 @@ def by_code(found, skip=2):
     return table
 
 
+def each_code(found, skip=2):
+    """{code: level} of a record that applies every code once, in rising order.
+
+    Zeros also lead and trail the ramp, so code 0 is the conversion that follows code -1.
+    """
+    table = {}
+    previous = None
+    for conversion in found[skip:]:
+        if conversion.code != 0 or previous == -1:
+            if conversion.code in table:
+                raise LevelsError(f"code {conversion.code} appears twice in the record")
+            table[conversion.code] = conversion.level
+        previous = conversion.code
+    if missing := [code for code in CODES if code not in table]:
+        raise LevelsError(f"the record has no conversion of code {missing[0]}")
+    return table
+
+
 def inl_lsb(levels):
     """Largest endpoint-fit INL of {code: level}, in LSB of the fitted line."""
     step = (levels[7] - levels[-8]) / 15
@@ -93,6 +111,44 @@ def area_deviation_fs(areas):
     if slope == 0:
         raise LevelsError("the areas do not change with the code")
     return float(np.max(np.abs(values - (offset + slope * codes))) / abs(16 * slope))
+
+
+def residues(table, vdd, plates, before_rise=2e-9):
+    """Residue figures of the step pattern 0, +7, 0, -8, 0, in volts.
+
+    code0: the largest difference between the code-0 level after a +7 and the one
+    after the -8 of the same round. plate: the largest distance of any bottom plate
+    from VREFM at the end of the zero phase of a +7 or -8 conversion.
+    """
+    found = conversions(table, vdd)[2:]
+    after = {7: [], -8: []}
+    plate = []
+    for previous, conversion in zip(found[:-1], found[1:]):
+        if previous.code not in after:
+            continue
+        if conversion.code != 0:
+            raise LevelsError(f"the conversion from {conversion.start:g} s follows code {previous.code} with code {conversion.code}, not 0")
+        after[previous.code].append(conversion.level)
+        end = conversion.start - before_rise
+        reference = waveform.value_at(table["time"], table["vrefm"], end)
+        plate.append(max(abs(waveform.value_at(table["time"], table[name], end) - reference) for name in plates))
+    rounds = min(len(after[7]), len(after[-8]))
+    if rounds == 0:
+        raise LevelsError("the record has no code-0 conversion after both +7 and -8")
+    code0 = max(abs(up - down) for up, down in zip(after[7][:rounds], after[-8][:rounds]))
+    return float(code0), float(max(plate))
+
+
+def area_sequence(codes, areas):
+    """The pulse area of each conversion of a code stream, parities alternating from even.
+
+    The encoder swaps the sub-arrays on every conversion, so conversion n has odd
+    parity when n is odd.
+    """
+    try:
+        return np.array([areas[(int(code), index % 2 == 1)] for index, code in enumerate(codes)])
+    except KeyError as error:
+        raise LevelsError(f"no area for code {error.args[0][0]} with odd = {error.args[0][1]}") from None
 
 
 def settling(table, vdd, codes=(7, -8), band=0.5e-3, before_fall=2e-9):

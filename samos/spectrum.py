@@ -59,3 +59,22 @@ def inband_ratio_db(samples, cycles, band_fraction):
     if noise <= 0:
         raise SpectrumError("the band holds no noise at all")
     return float(10 * np.log10(power[cycles] / noise))
+
+
+def harmonics_dbc(samples, cycles, orders=(2, 3)):
+    """{order: level of that harmonic against the tone, in dBc} of a coherent record.
+
+    The tone holds exactly `cycles` periods, so each harmonic below the Nyquist
+    frequency falls in one bin. A harmonic beyond it would alias and is refused.
+    """
+    samples = np.asarray(samples, dtype=float)
+    length = len(samples)
+    if length < 64:
+        raise SpectrumError(f"{length} samples are too few for a spectrum")
+    if max(orders) * cycles >= length // 2:
+        raise SpectrumError(f"harmonic {max(orders)} of bin {cycles} lies beyond the Nyquist bin")
+    magnitude = np.abs(np.fft.rfft(samples - samples.mean()))
+    if magnitude[cycles] == 0:
+        raise SpectrumError("the record holds no tone")
+    floor = np.finfo(float).tiny
+    return {order: float(20 * np.log10(max(magnitude[order * cycles], floor) / magnitude[cycles])) for order in orders}

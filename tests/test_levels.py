@@ -72,3 +72,23 @@ def test_missing_column_fails(tmp_path, capsys, ideal_level):
     write_table(tmp_path / "levels.txt", record)
     assert main(["levels", str(tmp_path), "--vdd", str(VDD)]) == 1
     assert "no column odd" in capsys.readouterr().out
+
+
+def once():
+    """Two leading zeros, the ramp -8 to +7 once, two trailing zeros, as the inl bench applies it."""
+    return [0, 0, 0, 0] + list(range(-8, 8)) + [0, 0, 0]
+
+
+@pytest.mark.parametrize("bent", [-5, 6])
+def test_inl_of_codes_applied_once(tmp_path, capsys, bent):
+    def level(code, odd):
+        return VCM - code * LSB + 0.1 * LSB * (code == bent)
+    write_table(tmp_path / "levels.txt", level_record(once(), level))
+    assert main(["inl", str(tmp_path), "--vdd", str(VDD)]) == 0
+    assert figures(capsys)["inl_lsb"] == pytest.approx(0.1, abs=1e-3)
+
+
+def test_inl_refuses_a_code_applied_twice(tmp_path, capsys, ideal_level):
+    write_table(tmp_path / "levels.txt", level_record(once()[:10] + [3] + once()[10:], ideal_level))
+    assert main(["inl", str(tmp_path), "--vdd", str(VDD)]) == 1
+    assert "appears twice" in capsys.readouterr().out

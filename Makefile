@@ -1,16 +1,17 @@
 # ------------------------------------------------------------------------------
 # Makefile  build, tests and sign-off of Samos
 # ------------------------------------------------------------------------------
-PYTHON   ?= python3
-IVERILOG ?= iverilog -g2012
-CONFIG   := signoff/samos.toml
+PYTHON     ?= python3
+PYTHON_EXE ?= python3
+IVERILOG   ?= iverilog -g2012
+CONFIG     := signoff/samos.toml
 
 ROTATOR   := rtl/samos_rotator.sv
 BENCH_HDL := bench/hdl/samos_tone.sv bench/hdl/samos_modulator.sv
 STIMULI   := tone levels steps hold
 COSIM     := $(STIMULI:%=build/cosim/%.vvp)
 
-.PHONY: all build smoke pytest check signoff test sim tone-corners plots clean
+.PHONY: all build smoke pytest check signoff test sim tone-corners plots layout layout-plot clean
 
 all: build
 
@@ -35,6 +36,18 @@ build/modulator_tb.vvp: $(BENCH_HDL) bench/hdl/samos_modulator_tb.sv
 build/rotator_smoke.vvp: $(ROTATOR) bench/hdl/samos_rotator_smoke.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -o $@ $^
+
+# ------------------------------------------------------------------------------
+# Drawn array (needs the klayout module)
+# ------------------------------------------------------------------------------
+layout: build/layout/samos_dac.gds
+
+build/layout/samos_dac.gds: layout/samos_dac.py
+	$(PYTHON_EXE) layout/samos_dac.py --out $@
+
+layout-plot: build/layout/samos_dac.gds
+	@mkdir -p doc/plots
+	$(PYTHON_EXE) layout/plot.py $< doc/plots/samos_dac_layout.png
 
 # ------------------------------------------------------------------------------
 # Tests

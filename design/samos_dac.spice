@@ -133,39 +133,4 @@ xcf13 SUM HELD cap_cmim w=9.6u l=9.6u
 xcf14 SUM HELD cap_cmim w=9.6u l=9.6u
 xcf15 SUM HELD cap_cmim w=9.6u l=9.6u
 
-* estimated wiring
-xwire_a0  BP_A0  VSS cparasitic c=6f
-xwire_a1  BP_A1  VSS cparasitic c=6f
-xwire_a2  BP_A2  VSS cparasitic c=6f
-xwire_a3  BP_A3  VSS cparasitic c=6f
-xwire_a4  BP_A4  VSS cparasitic c=6f
-xwire_a5  BP_A5  VSS cparasitic c=6f
-xwire_a6  BP_A6  VSS cparasitic c=6f
-xwire_a7  BP_A7  VSS cparasitic c=6f
-xwire_a8  BP_A8  VSS cparasitic c=6f
-xwire_a9  BP_A9  VSS cparasitic c=6f
-xwire_a10 BP_A10 VSS cparasitic c=6f
-xwire_a11 BP_A11 VSS cparasitic c=6f
-xwire_a12 BP_A12 VSS cparasitic c=6f
-xwire_a13 BP_A13 VSS cparasitic c=6f
-xwire_a14 BP_A14 VSS cparasitic c=6f
-xwire_a15 BP_A15 VSS cparasitic c=6f
-xwire_b0  BP_B0  VSS cparasitic c=6f
-xwire_b1  BP_B1  VSS cparasitic c=6f
-xwire_b2  BP_B2  VSS cparasitic c=6f
-xwire_b3  BP_B3  VSS cparasitic c=6f
-xwire_b4  BP_B4  VSS cparasitic c=6f
-xwire_b5  BP_B5  VSS cparasitic c=6f
-xwire_b6  BP_B6  VSS cparasitic c=6f
-xwire_b7  BP_B7  VSS cparasitic c=6f
-xwire_b8  BP_B8  VSS cparasitic c=6f
-xwire_b9  BP_B9  VSS cparasitic c=6f
-xwire_b10 BP_B10 VSS cparasitic c=6f
-xwire_b11 BP_B11 VSS cparasitic c=6f
-xwire_b12 BP_B12 VSS cparasitic c=6f
-xwire_b13 BP_B13 VSS cparasitic c=6f
-xwire_b14 BP_B14 VSS cparasitic c=6f
-xwire_b15 BP_B15 VSS cparasitic c=6f
-xwire_sum  SUM  VSS cparasitic c=150f
-xwire_held HELD VSS cparasitic c=50f
 .ends samos_dac

@@ -11,7 +11,7 @@ BENCH_HDL := bench/hdl/samos_tone.sv bench/hdl/samos_modulator.sv
 STIMULI   := tone levels steps hold once
 COSIM     := $(STIMULI:%=build/cosim/%.vvp)
 
-.PHONY: all build smoke pytest check signoff test sim tone-corners crossings plots layout layout-plot clean
+.PHONY: all build smoke pytest check signoff test sim tone-corners crossings plots layout extracted layout-plot clean
 
 all: build
 
@@ -46,6 +46,14 @@ layout: build/layout/samos_dac.gds
 build/layout/samos_dac.gds: layout/samos_dac.py
 	$(PYTHON_EXE) layout/samos_dac.py --out $@
 
+# Magic's extraction through the sign-off tool, with each transistor's fingers
+# merged back into one device, which halves the run time of the whole circuit
+extracted: build/extracted/samos_dac.merged.spice
+
+build/extracted/samos_dac.merged.spice: build/layout/samos_dac.gds design/samos_dac.spice samos/fingers.py
+	signoff extract layout/extract.toml samos_dac
+	$(PYTHON) -m samos.fingers build/extracted/samos_dac.spice $@
+
 layout-plot: build/layout/samos_dac.gds
 	@mkdir -p doc/plots
 	$(PYTHON_EXE) layout/plot.py $< doc/plots/samos_dac_layout.png
@@ -62,27 +70,32 @@ pytest:
 
 check: build smoke pytest
 
-signoff: build
-	signoff run $(CONFIG)
+# The drawn array's configuration runs beside the long one, and its log follows.
+signoff: build extracted
+	signoff run signoff/samos_dac.toml > build/samos_dac.signoff.log 2>&1 & array=$$!; \
+	signoff run $(CONFIG); status=$$?; \
+	wait $$array; array_status=$$?; \
+	echo; cat build/samos_dac.signoff.log; \
+	[ $$status -eq 0 ] && [ $$array_status -eq 0 ]
 
 test: check
-	signoff run $(CONFIG); status=$$?; \
+	$(MAKE) --no-print-directory signoff; status=$$?; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # ------------------------------------------------------------------------------
 # Longer runs outside CI
 # ------------------------------------------------------------------------------
-sim: build
+sim: build extracted
 	signoff sim $(CONFIG) tone --corner typ
 
-tone-corners: build
+tone-corners: build extracted
 	signoff sim $(CONFIG) tone --corner slow_hot,slow_cold,fast_cold
 
 # Each block's shortest bench at slow_cold and at the crossings of corners
 CROSSINGS       := slow_cold,fast_hot_lowv,slow_hot_fast_passives,fast_cold_slow_passives
 CROSSING_BENCHES := stab noise startup biasline filterhd settle edge
 
-crossings: build
+crossings: build extracted
 	for bench in $(CROSSING_BENCHES); do \
 	    signoff sim bench/crossings.toml $$bench --corner $(CROSSINGS) || exit 1; \
 	done

@@ -6,9 +6,9 @@
 Samos design notes
 =====================
 
-Each entry is a failure met while the first transistor cut was built, with its
-cause and the fix that was kept. Figures are from schematic simulations at the
-corner named.
+Each entry is a failure met while Samos was built, with its cause and the fix
+that was kept. Figures are from schematic simulations at the corner named unless
+the entry says that the array was extracted.
 
 1. Array and phase generator
 ============================
@@ -100,6 +100,19 @@ fault of the circuit, but each stopped a bench.
      - ngspice lowers trtol for circuits with A devices.
      - The decks set xtrtol (7 at first, the default of plain circuits; 14 with
        the step limit above).
+   * - Sample 6 of the mismatch run of the inl bench stopped at 9.014 us with
+       'timestep too small ... cause unrecorded', 14 ns after CLK rose, on
+       commit 58b7eed (typ, schematic with wire loads in the array).
+     - The kit's OSDI restart from a failed iterate, as above. The record was
+       rerun from the same deck: itl4 of 40, maxord of 2 and reltol of 1e-4 each
+       stopped at the same instant, and xtrtol of 7 ran to the end.
+     - None kept in this entry. The same sample ran to the end once the array's
+       wire loads were replaced by its extraction; the whole-circuit runs of the
+       CI run are the record of how often it recurs.
+   * - The stopped-clock bench printed 'ambiguous output redirect' and no figure.
+     - A '>' inside a control-block expression is read by ngspice as a redirection
+       of output.
+     - The comparison is written with 'gt'.
    * - The first stability bench showed crossovers ten times too low.
      - Its four loop copies shared a VCM node with 1 kOhm and 10 pF, which coupled
        the injections between copies.
@@ -156,3 +169,46 @@ The following failures were met while the blocks were sized.
        margin was 47 degrees.
      - The zero resistor was cut to 4.2 kOhm, the Miller capacitor retuned and
        57 pF added on the virtual ground.
+
+4. Drawn array and its extraction
+=================================
+
+The following failures were met while samos_dac was drawn and put back into the
+benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - 22 of the 32 bottom-plate nets did not match at the first LVS.
+     - The Via2 between each driver's landing bar and its bottom-plate spine was
+       missing, so only the tracks that fell on the spine's column connected.
+     - A Via2 is placed at the spine inside every driver.
+   * - DRC rule M4.c1 failed when the script was run with an 11 um unit.
+     - The Metal4 stub under each unit had a fixed length and lost its end margin
+       past the farthest track at the wider pitch.
+     - The stub length follows the pitch. DRC passes at units of 8.0, 9.6 and
+       11.0 um; LVS holds at 9.6 um, the schematic's size.
+   * - Magic reports rule MIM.i where a Via4 lies under a MIM, which the kit's
+       KLayout deck does not check.
+     - Via4 must stay 0.81 um clear of a MIM.
+     - Every bottom-plate tap sits in the gap beside its unit.
+   * - With the extracted array, the inl bench took 6.3 minutes at typ against
+       2.9 minutes with the schematic, enough to push the tone record past the
+       CI's time.
+     - Magic writes each finger of a transistor as a device of its own, so the
+       array's 480 transistors became 1088 OSDI devices.
+     - make extracted merges the fingers of each device back into one device
+       with ng fingers (samos/fingers.py); areas and perimeters are added on
+       the net that each diffusion touches, and every wiring capacitor is kept.
+       The sign-off configurations name this netlist as their extraction, and
+       signoff matches it against the schematic. Held levels at typ agree with
+       the unmerged netlist within 4.2 uV, and the run takes 3.7 minutes.
+   * - The operating point of the inl bench failed at slow_cold with the
+       unmerged extraction (gmin and source stepping both failed, KLU solver).
+     - Not isolated. The default sparse solver converged on the same netlist,
+       and so did KLU on the merged netlist.
+     - The merged netlist, above. The samos_dac configuration then passed at
+       every corner.

@@ -106,9 +106,9 @@ fault of the circuit, but each stopped a bench.
      - The kit's OSDI restart from a failed iterate, as above. The record was
        rerun from the same deck: itl4 of 40, maxord of 2 and reltol of 1e-4 each
        stopped at the same instant, and xtrtol of 7 ran to the end.
-     - None kept in this entry. The same sample ran to the end once the array's
-       wire loads were replaced by its extraction; the whole-circuit runs of the
-       CI run are the record of how often it recurs.
+     - None kept in this entry. The same sample ran to the end on commit cbb7137,
+       whose array schematic has no wire loads; the whole-circuit runs of the CI
+       run are the record of how often it recurs.
    * - The stopped-clock bench printed 'ambiguous output redirect' and no figure.
      - A '>' inside a control-block expression is read by ngspice as a redirection
        of output.

@@ -1,4 +1,4 @@
-* noise.sp  output noise at OUT in the zero phase, 20 Hz to 20 kHz
+* noise.sp  output noise at OUT in the zero phase, 20 Hz to 20 kHz, by block
 .include $ROOT/design/samos.spice
 
 * Static zero phase: CLK low, every unit at VREFM and the reset closed, so the
@@ -27,7 +27,13 @@ cload out 0 20p
 .option rshunt=1e12
 
 .control
-noise v(out) vvcm dec 50 20 20k
+* A summary at every point puts each device's density into noise1, which the
+* bench's post groups by block. The integrated per-device totals of noise2 are
+* not read, because ngspice 45 files its OSDI devices' totals under the wrong
+* names.
+noise v(out) vvcm dec 50 20 20k 1
+setplot noise1
+write noise_density.raw
 setplot noise2
 let vn_uv = onoise_total*1e6
 echo "vn_uv = $&vn_uv"

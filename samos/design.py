@@ -21,13 +21,13 @@ DRIVE_LEAD = 15.2e-9
 DRIVE_LAG = 5.6e-9
 
 # Filter: R1 input, R2 feedback, R3 to the op-amp input, C1 to VSS, C2 feedback.
-# Each resistor is a whole number of 6.06 kOhm rsil units and each capacitor of
-# 7.15 pF cap_cmim units. The rest-level resistor and CN sit on the virtual
-# ground, so they carry no signal.
+# Each resistor is built from 6.06 kOhm rsil units (R3 is two in parallel) and
+# each capacitor from 7.15 pF cap_cmim units. The rest-level resistor and CN sit
+# on the virtual ground, so they carry no signal.
 RESISTOR_UNIT = 6.06e3
 CAPACITOR_UNIT = 7.15e-12
-FILTER = {"R1": 2 * RESISTOR_UNIT, "R2": 4 * RESISTOR_UNIT, "R3": RESISTOR_UNIT,
-          "C1": 36 * CAPACITOR_UNIT, "C2": 6 * CAPACITOR_UNIT}
+FILTER = {"R1": 2 * RESISTOR_UNIT, "R2": 4 * RESISTOR_UNIT, "R3": RESISTOR_UNIT / 2,
+          "C1": 52 * CAPACITOR_UNIT, "C2": 7 * CAPACITOR_UNIT}
 
 
 def pulse_width():

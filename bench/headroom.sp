@@ -22,7 +22,7 @@ save v(xsamos.held) v(out)
 + @n.xsamos.xfilter.xamp.xmpulldown.nsg13_lv_nmos[vds] @n.xsamos.xfilter.xamp.xmpulldown.nsg13_lv_nmos[vdss]
 + @n.xsamos.xamp.xm5.nsg13_lv_pmos[vds] @n.xsamos.xamp.xm5.nsg13_lv_pmos[vdss]
 + @n.xsamos.xfilter.xamp.xmtail.nsg13_lv_pmos[vds] @n.xsamos.xfilter.xamp.xmtail.nsg13_lv_pmos[vdss]
-set xtrtol=14
+set xtrtol=7
 run
 
 let amp_p = abs(@n.xsamos.xamp.xm6.nsg13_lv_pmos[vds]) - @n.xsamos.xamp.xm6.nsg13_lv_pmos[vdss]

@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 .control
 save v(clk) v(xsamos.held) v(vcm) v(odd) v(applied0) v(applied1) v(applied2) v(applied3)
-set xtrtol=14
+set xtrtol=7
 run
 let clk = v(clk)
 let held = v(xsamos.held)

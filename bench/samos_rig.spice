@@ -56,7 +56,8 @@ vreset rst_source 0 pwl(0 {vdd} 50n {vdd} 51n 0 200n 0 201n {vdd})
 *   where the delayed edges fall at any corner, 2 ns apart over the return of
 *   the plates, and 10 ns apart where the reset closes;
 * - a longest step of max_step, which each deck passes to .tran;
-* - the decks' xtrtol of 14 (ngspice would cut trtol to 1 for XSPICE).
+* - the decks' xtrtol of 7, the plain-circuit default (ngspice would cut trtol to 1
+*   for XSPICE); 14 stopped one mismatch sample of the inl bench.
 * Points 2 ns or more apart add no time points under the step limit, only
 * restarts at first order; they stay because the sign-off run was made with them.
 * The source drives only its own resistor.

@@ -14,7 +14,7 @@ save v(clk) v(xsamos.held) v(xsamos.drv) v(vcm) v(vrefm) v(odd) v(applied0) v(ap
 + v(xsamos.xdac.bp_a8) v(xsamos.xdac.bp_a9) v(xsamos.xdac.bp_a10) v(xsamos.xdac.bp_a11) v(xsamos.xdac.bp_a12) v(xsamos.xdac.bp_a13) v(xsamos.xdac.bp_a14) v(xsamos.xdac.bp_a15)
 + v(xsamos.xdac.bp_b0) v(xsamos.xdac.bp_b1) v(xsamos.xdac.bp_b2) v(xsamos.xdac.bp_b3) v(xsamos.xdac.bp_b4) v(xsamos.xdac.bp_b5) v(xsamos.xdac.bp_b6) v(xsamos.xdac.bp_b7)
 + v(xsamos.xdac.bp_b8) v(xsamos.xdac.bp_b9) v(xsamos.xdac.bp_b10) v(xsamos.xdac.bp_b11) v(xsamos.xdac.bp_b12) v(xsamos.xdac.bp_b13) v(xsamos.xdac.bp_b14) v(xsamos.xdac.bp_b15)
-set xtrtol=14
+set xtrtol=7
 run
 let clk = v(clk)
 let held = v(xsamos.held)

@@ -14,7 +14,7 @@
 
 .control
 save v(out) v(applied0) v(applied1) v(applied2) v(applied3)
-set xtrtol=14
+set xtrtol=7
 run
 
 * code of the last conversion, read in its drive phase

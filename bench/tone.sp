@@ -18,7 +18,7 @@
 
 .control
 save v(clk) v(out) i(vsupply) i(vrefp) i(vrefm) i(vrefn) i(vvcm)
-set xtrtol=14
+set xtrtol=7
 run
 
 meas tran idd   avg i(vsupply) from=$&settled to=$&finish

@@ -95,10 +95,11 @@ tone-corners: build extracted
 CROSSINGS       := slow_cold,fast_hot_lowv,slow_hot_fast_passives,fast_cold_slow_passives
 CROSSING_BENCHES := stab noise startup biasline filterhd settle edge
 
+# Every bench runs; the target fails at the end if any of them missed a row.
 crossings: build extracted
-	for bench in $(CROSSING_BENCHES); do \
-	    signoff sim bench/crossings.toml $$bench --corner $(CROSSINGS) || exit 1; \
-	done
+	status=0; for bench in $(CROSSING_BENCHES); do \
+	    signoff sim bench/crossings.toml $$bench --corner $(CROSSINGS) || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

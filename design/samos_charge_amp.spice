@@ -12,8 +12,8 @@
 XMB0  IBIAS  IBIAS  VDD    VDD    sg13_lv_pmos w=20u l=1u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u $ 10 uA at 0.5 uA/sq, so the tail keeps 100 mV over VDSAT at slow_cold
 XMB1  VBN1   IBIAS  VDD    VDD    sg13_lv_pmos w=10u l=1u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u $ 5 uA into the sink diode
 XMB2  VBN2   IBIAS  VDD    VDD    sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 2 uA into the output-sink diode
-XMB3  GCP    IBIAS  VDD    VDD    sg13_lv_pmos w=10u l=1u ng=5 as=1.74p ad=1.74p ps=13.74u pd=13.74u $ 5 uA booster load
-XMB4  GCN    IBIAS  VDD    VDD    sg13_lv_pmos w=10u l=1u ng=5 as=1.74p ad=1.74p ps=13.74u pd=13.74u $ 5 uA booster load
+XMB3  GCP    IBIAS  VDD    VDD    sg13_lv_pmos w=20u l=1u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u $ 10 uA booster load; at 5 uA the booster loop put a resonance near 50 MHz and left 34 deg at ff, 125 C, 1.08 V
+XMB4  GCN    IBIAS  VDD    VDD    sg13_lv_pmos w=20u l=1u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u $ matches XMB3
 
 * Sink diode, one unit of the folding sinks with fourteen times their resistor
 XMN1  VBN1   VBN1   SN1    VSS    sg13_lv_nmos w=20u l=4u ng=2 as=5.8p ad=2.9p ps=41.16u pd=20.58u $ one fourteenth of XM3
@@ -50,7 +50,7 @@ XRS4  SP4    VSS    VSS    rppd w=2u l=8.8u $ matches XRS3
 * mirror input at slow_cold.
 XMC1  OUT1   GCP    FOLDP  VSS    sg13_lv_nmos w=80u l=0.5u ng=16 as=13.05p ad=11.6p ps=95.22u pd=84.64u $ 30 uA near weak inversion, so the folding-node pole stays above 80 MHz
 XMC2  MIR    GCN    FOLDN  VSS    sg13_lv_nmos w=80u l=0.5u ng=16 as=13.05p ad=11.6p ps=95.22u pd=84.64u $ matches XMC1
-XMA1  GCP    FOLDP  VSS    VSS    sg13_lv_nmos w=5u l=2u ng=1 as=1.45p ad=1.45p ps=10.58u pd=10.58u $ 5 uA at 1 uA/sq, fast enough for the wide cascode gate
+XMA1  GCP    FOLDP  VSS    VSS    sg13_lv_nmos w=5u l=2u ng=1 as=1.45p ad=1.45p ps=10.58u pd=10.58u $ 10 uA at 4 uA/sq; a wider booster loads the folding node and lost margin
 XMA2  GCN    FOLDN  VSS    VSS    sg13_lv_nmos w=5u l=2u ng=1 as=1.45p ad=1.45p ps=10.58u pd=10.58u $ matches XMA1
 
 * Low-voltage cascode PMOS mirror. The source resistors cut its flicker in
@@ -76,10 +76,17 @@ XM7   HELD   GN7    VSS    VSS    sg13_lv_nmos w=180u l=1u ng=90 as=34.8p ad=34.
 * falling HELD lagged a rising one by about 2 ns, which gave the pulse area an
 * error even in the code.
 XCAC  OUT1   GN7    cap_cmim w=58u l=58u $ 5 pF, couples about 75 % of OUT1
-XRAC  VBN2   GN7    VSS    rhigh w=0.5u l=6250u b=0 $ 20 MOhm, corner near 1 kHz
+* 20 MOhm in five segments, corner near 1 kHz. One 6250 um device stopped the
+* operating point from converging at slow_cold; a drawn resistor this long is a
+* serpentine of segments anyway.
+XRAC1 VBN2   RAC1   VSS    rhigh w=0.5u l=1250u b=0 $ 4 MOhm
+XRAC2 RAC1   RAC2   VSS    rhigh w=0.5u l=1250u b=0 $ 4 MOhm
+XRAC3 RAC2   RAC3   VSS    rhigh w=0.5u l=1250u b=0 $ 4 MOhm
+XRAC4 RAC3   RAC4   VSS    rhigh w=0.5u l=1250u b=0 $ 4 MOhm
+XRAC5 RAC4   GN7    VSS    rhigh w=0.5u l=1250u b=0 $ 4 MOhm
 
 * Miller compensation with nulling resistor
-XCC   OUT1   CCM    cap_cmim w=73u l=73u $ 8 pF, for 57 deg or more in the zero phase at every corner
+XCC   OUT1   CCM    cap_cmim w=73u l=73u $ 8 pF, for 57 deg or more in the zero phase at every corner; 12 pF left the code-0 residue at 1.6 mV at slow_cold
 XRZ   HELD   CCM    VSS    rppd w=2u l=6u $ 0.85 kOhm, about 1/gm of the push-pull output
 
 * ------------------------------------------------------------------------------

@@ -39,7 +39,7 @@ The top level design/samos.spice has the following ports.
        because an asymmetry gives even harmonics that the swap cannot remove.
    * - VCM
      - reference
-     - 0.40 V, the charge amplifier's virtual ground and the filter's reference;
+     - 0.45 V, the charge amplifier's virtual ground and the filter's reference;
        gates only
    * - CLK
      - input
@@ -92,7 +92,7 @@ The corners of sign-off are the following.
 4. Timing
 =========
 
-One conversion is one 500 ns clock period. The phase generator in samos_dac
+One conversion is one 500 ns clock period. The phase generator samos_phase
 derives every edge from CLK, each at least 3 ns after the one before it.
 
 .. list-table::
@@ -132,20 +132,27 @@ Each block is one file in design/.
      - Contents
      - Supply current at typ
    * - samos_dac
-     - 32 units and CF (cap_cmim 9.6 by 9.6 um), 32 unit drivers of series
-       switch pairs, a 48 um mid NMOS per unit with a charge-cancelling dummy,
-       phase generator, 10 pF of supply decoupling
+     - 32 units and CF (cap_cmim 9.6 by 9.6 um) in one common-centroid array
+       with a ring of dummies, 32 unit drivers of series switch pairs, a 48 um
+       mid NMOS per unit with a charge-cancelling dummy. Drawn: 142.1 by
+       183.6 um (26090 um2)
      - about 7 uA idle, plus the switching charge
+   * - samos_phase
+     - phase generator (drive, select, zero-phase delay of rppd and cap_cmim,
+       rotator clock) and 10 pF of supply decoupling
+     - the switching charge of the global lines
    * - samos_charge_amp
-     - gain-boosted folded cascode with a 256 um PMOS input pair per side,
-       PMOS common-source output, 5 pF Miller capacitor
-     - 228 uA
+     - folded cascode with 10 uA gain boosters, a 2048/0.5 um PMOS input pair
+       per side with its n-well on VDD, 70 uA folding sinks, a degenerated PMOS
+       mirror, a push-pull output and an 8 pF Miller capacitor
+     - 288 uA (HELD at VCM)
    * - samos_reset
      - transmission gate of 10 um NMOS and PMOS
      - none
    * - samos_filter
-     - multiple-feedback section of rsil (12, 24 and 6 kOhm) and cap_cmim
-       (257 pF and 43 pF), op-amp with a capacitor-coupled push-pull output
+     - multiple-feedback section of rsil (12, 24 and 3 kOhm) and cap_cmim
+       (372 pF and 50 pF, with 57 pF on the virtual ground), op-amp with a
+       9216 um2 input pair per side and a capacitor-coupled push-pull output
      - 155 uA
    * - samos_bias
      - cascoded beta multiplier on rppd with a kick start-up, two 10 uA outputs
@@ -155,12 +162,17 @@ Each block is one file in design/.
 ==============
 
 The figures of the sign-off run are in README.md, with the run that made them.
-Every figure is a schematic figure; the noise is a .noise estimate of the static
-zero phase.
+The array is simulated from its extracted layout (capacitance only) and every
+other block from its schematic; the noise is a .noise estimate of the static
+zero phase. The drawn array is shown in plots/samos_dac_layout.png, which
+layout/plot.py draws from the GDS that layout/samos_dac.py writes.
 
 7. Open items
 =============
 
 signoff/pending lists each row that is not met and each part that is not built
-yet: the real-number model and its rows, the encoder's self-checking bench and
-its flow, the drawn array and the four planted faults.
+yet: the pulse-area row and its harmonics, the rows missed at the crossings of
+corners outside the sign-off set (the charge amplifier's zero-phase margin and
+the code-0 residue), the real-number model and its rows, the encoder's
+self-checking bench and its flow, and the planted faults of the model and the
+logic.

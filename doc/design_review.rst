@@ -9,7 +9,9 @@ Samos design review
 The plan was reviewed before design by reviewers who had the requirements and
 the plan only. They worked concrete cases through it and reported the faults that
 they could show. The plan carries every fix below. A second reading of the plan
-and the specification, with no simulation, added cases C1 and C2.
+and the specification, with no simulation, added cases C1 and C2. The first
+transistor cut was then read block by block, and its findings F1 to F5, with F6 to
+F11 from a further reading of the amended plan, close the table.
 
 1. Findings
 ===========
@@ -42,14 +44,14 @@ cover it, and signoff/pending lists it.
      - serious
      - The return mirrors the drive by charge transfer, and the reset closes
        100 to 150 ns after CLK falls. Pulse area budgeted at 1e-4 of full scale.
-     - Row pulse_area (bench full, every corner). Not met yet.
+     - Row pulse_area (bench full, every corner). Not met (F1).
    * - R3
      - A lower VCM put HELD below 4 UT across the output NMOS at slow_hot, and
        the loaded gain fell to 57 to 65 dB.
      - serious
-     - VCM stays at 0.40 V and the output stage keeps 70 dB at HELD = 0.18 V.
-     - Row output_headroom (bench headroom, codes +7 and -8 held, every corner).
-       Not met at slow_hot.
+     - VCM is 0.45 V (F3), so HELD spans 0.23 to 0.70 V.
+     - Rows output_headroom and input_headroom (bench headroom, codes +7 and -8
+       held, every corner).
    * - R4
      - OUT fell to 0.155 V at code -8 before offset.
      - moderate
@@ -68,8 +70,8 @@ cover it, and signoff/pending lists it.
        previous code's sign.
      - moderate
      - Both gates sized at slow_cold with body effect, NMOS-led, under 700 Ohm.
-     - Bench settle (pattern 0, +7, 0, -8, 0). Its comparison of the two code-0
-       levels and the bottom-plate residue is not built yet.
+     - Rows residue_code0 (at most 0.3 mV) and residue_plate (at most 0.5 mV)
+       of bench settle (pattern 0, +7, 0, -8, 0), at every corner.
    * - R7
      - The zero-phase loop left out the reset switch, and a W/L 10 reset NMOS cut
        the margin from 63 to 53 degrees.
@@ -81,8 +83,9 @@ cover it, and signoff/pending lists it.
      - moderate
      - Filter resistors of 6 to 24 kOhm of rsil (R2 is 24 kOhm for the gain of -2),
        budgeted at 10 uV.
-     - Row noise (bench noise, every corner). Its breakdown by source is not
-       built yet.
+     - Row noise (bench noise, every corner), whose post prints the breakdown
+       by block, and rows rsil_noise and rppd_noise (each resistor alone in
+       .noise against 4kTR).
    * - R9
      - The kT/C line left out the reset gate's own kT/CF.
      - moderate
@@ -92,7 +95,7 @@ cover it, and signoff/pending lists it.
      - One period of the specification's tone is 1986 conversions, 30 to 80 minutes
        on one thread.
      - moderate
-     - The tone bench runs at fs/128 for two periods after 40 settling
+     - The tone bench runs at fs/128 for one period after 40 settling
        conversions; the 1 kHz record is a make target of the model.
      - Bench tone, timed in CI at typ (the time is in the run's log).
    * - R11
@@ -100,7 +103,8 @@ cover it, and signoff/pending lists it.
      - moderate
      - CLK must stop low, where the zero phase closes; a clock stopped high holds
        the last code.
-     - A stopped-clock bench of the whole circuit, not built yet.
+     - Row stopped_clock (bench stopped, typ): OUT within 1 LSB of its rest
+       level over the last 10 us of 50 us after CLK stops low after code -8.
    * - C1
      - The filter op-amp's 80 uA cannot drive the rated 10 kOhm load: at
        OUT = 0.8 V the load and the feedback resistor take about 110 uA, and only
@@ -118,3 +122,75 @@ cover it, and signoff/pending lists it.
        model will take the filter's large-signal transfer before its SNDR.
      - Row filter_distortion (bench filterhd). The model's use of it is not built
        yet.
+   * - F1
+     - The pulse area bows with the square of the code (1.85e-3 to 2.24e-3 of
+       full scale over the corners), which the swap cannot move; SUM steps by up
+       to 122 mV at the drive edge, beyond the input pair's linear range, and
+       HELD slews.
+     - serious
+     - Larger input pair on its own well, folded branches that carry the whole
+       tail, a push-pull output sink. The area error fell to 0.93e-3 to
+       1.55e-3 of full scale, and a near-linear behavioural amplifier in the
+       same chain still gives 3e-4, so the row stays open (design notes,
+       section 5).
+     - Rows pulse_area and area_harmonics (bench full, every corner); the edge
+       bench's SUM excursion and HELD slope (recorded as goals).
+   * - F2
+     - Output noise 24.1 uV at slow_hot against 20 uV.
+     - serious
+     - Breakdown by block, then a 1024 um2 pair and a degenerated mirror in the
+       charge amplifier, and a larger pair, R3 halved and C1 and C2 rescaled in
+       the filter.
+     - Row noise (every corner) with its breakdown; rows rsil_noise and
+       rppd_noise.
+   * - F3
+     - The output sink kept 21.5 mV over VDSAT at HELD = 0.18 V at slow_hot.
+     - serious
+     - VCM is 0.45 V, checked against the tails at slow_cold.
+     - Rows output_headroom and input_headroom (every corner).
+   * - F4
+     - CI took 41 minutes.
+     - moderate
+     - The inl bench applies each code once, the tone records one period, the
+       tone's rows come first, and the extracted array's fingers are merged.
+     - The CI run's wall time, in README.md.
+   * - F5
+     - The phase generator sat inside the drawn core.
+     - moderate
+     - samos_phase is its own schematic cell; samos_dac is the array and its
+       drivers, drawn by layout/samos_dac.py.
+     - The samos_dac configuration: DRC, LVS and the extracted INL row at every
+       corner; the layout fault must fail LVS.
+   * - F6
+     - A larger input pair lowers beta and slows settling.
+     - serious
+     - The pair's area was chosen first (1024 um2 at L = 0.5 um); Cc is 8 pF.
+     - Rows settling and pm_charge_amp (every corner).
+   * - F7
+     - A gain that sags at the HELD extremes bends the area.
+     - serious
+     - Gain-boosted folded cascode with a push-pull output.
+     - Rows inl and pulse_area. The op-amp's DC transfer in the model is not
+       built yet (signoff/pending).
+   * - F8
+     - A slewing return leaves a residue at the reset that is not proportional
+       to the code.
+     - serious
+     - As F1.
+     - The edge bench's SUM excursion at every corner and row pulse_area.
+   * - F9
+     - Slope-limited driver edges make the area follow each ramp's centroid.
+     - serious
+     - No slope limiting in the drivers, which are unchanged.
+     - Row pulse_area.
+   * - F10
+     - The RC zero-phase delay spreads with the passives.
+     - moderate
+     - rppd delay kept; its spread is measured.
+     - Rows zero_phase_return (at least 90 ns) and zero_phase_closed (at least
+       60 ns) of the edge bench at every corner, and make crossings.
+   * - F11
+     - The reset's kT/C sample stays on HELD longer than the signal.
+     - moderate
+     - The model holds the sample from the reset's opening to its closing.
+     - The model's kT/C term; the model is not built yet (signoff/pending).

@@ -52,17 +52,16 @@ vreset rst_source 0 pwl(0 {vdd} 50n {vdd} 51n 0 200n 0 201n {vdd})
 * A step of several ns across a fast event (a delayed phase edge, or the
 * charge amplifier leaving its slew) can fail so, and then no shorter step
 * converges. Three aids keep the steps short there:
-* - the breakpoints below, 1 ns apart in the windows after each clock edge
-*   where the delayed edges fall at any corner, 2 ns apart over the return of
-*   the plates, and 10 ns apart where the reset closes;
 * - a longest step of max_step, which each deck passes to .tran;
+* - breakpoints 2 ns apart over the windows after each clock edge where the
+*   delayed edges fall at any corner, so that a step restarts at first order
+*   there. Points 1 ns apart, and more over the return, cost the tone record
+*   a sixth of its time and were dropped;
 * - the decks' xtrtol of 7, the plain-circuit default (ngspice would cut trtol to 1
 *   for XSPICE); 14 stopped one mismatch sample of the inl bench.
-* Points 2 ns or more apart add no time points under the step limit, only
-* restarts at first order; they stay because the sign-off run was made with them.
 * The source drives only its own resistor.
 .param max_step=2n
-vbreak break 0 pwl(0n 0 2n 1 4n 0 5n 1 6n 0 7n 1 8n 0 9n 1 10n 0 11n 1 12n 0 13n 1 14n 0 15n 1 16n 0 17n 1 18n 0 19n 1 250n 0 252n 1 253n 0 254n 1 255n 0 256n 1 257n 0 258n 1 259n 0 260n 1 261n 0 262n 1 263n 0 264n 1 265n 0 266n 1 268n 0 270n 1 272n 0 274n 1 276n 0 278n 1 280n 0 282n 1 284n 0 286n 1 288n 0 290n 1 292n 0 294n 1 296n 0 298n 1 300n 0 302n 1 304n 0 306n 1 308n 0 310n 1 312n 0 314n 1 316n 0 318n 1 320n 0 322n 1 324n 0 326n 1 328n 0 330n 1 332n 0 334n 1 336n 0 338n 1 340n 0 350n 1 360n 0 370n 1 380n 0 390n 1 400n 0 410n 1 500n 0) r=0 td={clock_start}
+vbreak break 0 pwl(0n 0 2n 1 4n 0 6n 1 8n 0 10n 1 12n 0 14n 1 16n 0 18n 1 20n 0 250n 0 252n 1 254n 0 256n 1 258n 0 260n 1 262n 0 264n 1 266n 0 500n 0) r=0 td={clock_start}
 rbreak break 0 1k
 
 * Gear integration, because trapezoidal steps ring on the stiff nodes inside

@@ -30,23 +30,21 @@ meas tran ica_end     avg i(vprobe_ca)     from=35u to=40u
 meas tran ifilter_end avg i(vprobe_filter) from=35u to=40u
 meas tran idd_end     avg i(vsupply)       from=35u to=40u
 
-* A final current below 1 uA counts as a reference that never started, so the
-* threshold is floored there and the crossing measure below fails.
+* A final current below 1 uA counts as a reference that never started: its
+* 95 % level is never crossed, so no crossing is measured for it.
 let floor = 1u
 let level_ca = 0.95*ica_end
-if ica_end < floor
-  let level_ca = 0.95*floor
-end
 let level_filter = 0.95*ifilter_end
-if ifilter_end < floor
-  let level_filter = 0.95*floor
-end
 
 * last crossing of 95 %
 let cross_ca = -1
 let cross_filter = -1
-meas tran cross_ca     when i(vprobe_ca)=$&level_ca         cross=last
-meas tran cross_filter when i(vprobe_filter)=$&level_filter cross=last
+if ica_end >= floor
+  meas tran cross_ca     when i(vprobe_ca)=$&level_ca         cross=last
+end
+if ifilter_end >= floor
+  meas tran cross_filter when i(vprobe_filter)=$&level_filter cross=last
+end
 if cross_ca < 0
   let failures = failures + 1
 end
@@ -74,8 +72,12 @@ let ifilter_ua = ifilter_end*1e6
 let idd_ua = -idd_end*1e6
 let istartup_na = (abs(start_s1) + abs(start_s2))*1e9
 if failures > 0
-  echo "Error: the bias current never reached 95 % of its final value"
-  echo "t95_us = failed"
+  * A reference that never reached 95 % within the record started at least
+  * the record's length after the ramp late. That lower bound is the figure,
+  * and the row fails on it.
+  let t95_us = (40u - ramp_end)*1e6
+  echo "Note: the bias current never reached 95 % of its final value in the record; the start-up time printed is the record's length after the ramp, a lower bound"
+  echo "t95_us = $&t95_us"
 else
   echo "t95_us = $&t95_us"
 end

@@ -4,8 +4,9 @@
 .model cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/tone.vvp"]
 .param clock_start=1u clock_pulses=0
 
-* 40 settling conversions, then one tone period of 128
-.param settled={clock_start + 40*500n}
+* 16 settling conversions, about five time constants of the filter's envelope,
+* then one tone period of 128
+.param settled={clock_start + 16*500n}
 .param finish={settled + 128*500n}
 .csparam vdd={vdd}
 .csparam settled={settled}

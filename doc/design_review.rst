@@ -95,7 +95,7 @@ cover it, and signoff/pending lists it.
      - One period of the specification's tone is 1986 conversions, 30 to 80 minutes
        on one thread.
      - moderate
-     - The tone bench runs at fs/128 for one period after 40 settling
+     - The tone bench runs at fs/128 for one period after 16 settling
        conversions; the 1 kHz record is a make target of the model.
      - Bench tone, timed in CI at typ (the time is in the run's log).
    * - R11
@@ -128,7 +128,7 @@ cover it, and signoff/pending lists it.
        to 122 mV at the drive edge, beyond the input pair's linear range, and
        HELD slews.
      - serious
-     - Larger input pair on its own well, folded branches that carry the whole
+     - Larger input pair with its well on VDD, folded branches that carry the whole
        tail, a push-pull output sink. The area error fell to 0.93e-3 to
        1.55e-3 of full scale, and a near-linear behavioural amplifier in the
        same chain still gives 3e-4, so the row stays open (design notes,
@@ -177,7 +177,8 @@ cover it, and signoff/pending lists it.
        to the code.
      - serious
      - As F1.
-     - The edge bench's SUM excursion at every corner and row pulse_area.
+     - The edge bench's SUM excursion at every corner, rows pulse_area and
+       residue_code0 (the code-0 level after +7 against the one after -8).
    * - F9
      - Slope-limited driver edges make the area follow each ramp's centroid.
      - serious

@@ -13,7 +13,7 @@ import numpy as np
 from . import design, levels, spectrum, waveform
 
 TONE_PERIOD = 128
-SETTLING = 40
+SETTLING = 16
 BAND = 20e3
 
 
@@ -24,6 +24,8 @@ def tone(arguments):
         raise spectrum.SpectrumError(f"only {len(rises)} clock periods, {SETTLING} are needed to settle")
     start = rises[SETTLING]
     stop = start + TONE_PERIOD * design.PERIOD
+    if table["time"][-1] < stop:
+        raise spectrum.SpectrumError(f"the record ends at {table['time'][-1]:g} s, before its tone period ends at {stop:g} s")
     frequency = design.CLOCK_HZ / TONE_PERIOD
     measured = spectrum.tone_amplitude(table["time"], table["out"], frequency, start, stop)
     expected = design.tone_amplitude(frequency)

@@ -38,7 +38,13 @@ def test_tone_error_has_the_sign_of_the_amplitude(tmp_path, capsys, scale, sign)
     assert np.sign(float(lines["amplitude_error_db"])) == sign
 
 
-def test_short_tone_record_fails(tmp_path, capsys):
+def test_tone_record_without_settling_fails(tmp_path, capsys):
+    write_table(tmp_path / "tone.txt", tone_record(0.2, stop_periods=10))
+    assert main(["tone", str(tmp_path), "--vdd", "1.2"]) == 1
+    assert "16 are needed" in capsys.readouterr().out
+
+
+def test_tone_record_shorter_than_its_period_fails(tmp_path, capsys):
     write_table(tmp_path / "tone.txt", tone_record(0.2, stop_periods=30))
     assert main(["tone", str(tmp_path), "--vdd", "1.2"]) == 1
-    assert "40 are needed" in capsys.readouterr().out
+    assert "before its tone period ends" in capsys.readouterr().out

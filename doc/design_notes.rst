@@ -394,3 +394,47 @@ at their operating point at slow_cold; both are mended above (section 3). The
 two rows still missed, pm_charge_amp at slow_hot_fp and residue_code0 at
 fast_cold_sp, stand in signoff/pending with the analysis of section 3. The
 crossings are not part of CI.
+
+7. Sign-off runs
+================
+
+The following failures were met in the first CI run of the drawn design, on
+commit 1ebb0da on 2026-12-24 (clean clone, empty HOME, 8 cores).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - signoff stopped the rows rsil_noise and rppd_noise with an error before
+       they ran.
+     - Their deck holds one resistor alone in .noise and never reads the supply,
+       which signoff refuses unless a row says why.
+     - Each of the two rows gives its reason: the deck has no supply.
+   * - signoff stopped the four goals on the edge bench's figures with an error.
+     - A goal reads only rows of the specification, and the edge bench's SUM
+       steps and HELD slope were not rows.
+     - The SUM steps at the drive and return edges are stretch rows of the
+       project (at most 70 mV, the input pair's linear range in the plan,
+       section 3), printed and never gating.
+   * - The planted start-up fault was not caught: the startup bench stopped with
+       an error instead of printing a figure when the bias never started.
+     - The bench's measurement of the 95 % time found no crossing and ngspice
+       printed an error, which signoff counts as a bench that did not run,
+       not as a missed row.
+     - When the bias current ends below a 1 uA floor the bench prints a note
+       and the record length after the supply ramp (29 us) as a lower bound of
+       the start-up time, which misses the row. On a copy with the fault
+       applied the row then missed at slow_cold.
+   * - CI took 34.7 minutes against 30; the tone record alone took 34.2 minutes
+       (2052 s) on one thread while the other benches shared the other cores.
+     - 40 settling conversions before the record, and the rig's breakpoints
+       2 ns apart over every window of the conversion.
+     - 16 settling conversions, 8 us or about seven time constants of the
+       filter's poles at 136 kHz (Q 0.70), and breakpoints only in
+       the windows after the two clock edges where the delayed edges fall.
+       samos now refuses a record with fewer than 16 settling conversions or
+       shorter than one period of its tone (two tests). A 20-conversion tone
+       test took 179 s against 215 s, and the settle and edge benches, rerun at
+       typ, slow_hot, slow_cold and fast_cold, still met their rows.

@@ -171,8 +171,9 @@ layout/plot.py draws from the GDS that layout/samos_dac.py writes.
 =============
 
 signoff/pending lists each row that is not met and each part that is not built
-yet: the pulse-area row and its harmonics, the rows missed at the crossings of
-corners outside the sign-off set (the charge amplifier's zero-phase margin and
-the code-0 residue), the real-number model and its rows, the encoder's
-self-checking bench and its flow, and the planted faults of the model and the
-logic.
+yet: the pulse-area row and its harmonics, the SUM steps of the edge bench
+(stretch rows), the rows missed at the crossings of corners outside the sign-off
+set (the charge amplifier's zero-phase margin and the code-0 residue), the
+real-number model and its rows, the encoder's self-checking bench and its flow,
+the planted faults of the model and the logic, and the tone record at the
+corners other than typ, which has not been run.

@@ -398,8 +398,9 @@ crossings are not part of CI.
 7. Sign-off runs
 ================
 
-The following failures were met in the first CI run of the drawn design, on
-commit 1ebb0da on 2026-12-24 (clean clone, empty HOME, 8 cores).
+The following failures were met in the CI runs of the drawn design on
+2026-12-24 (clean clone, empty HOME, 8 cores): in the first, on commit 1ebb0da,
+unless the entry names another run.
 
 .. list-table::
    :header-rows: 1
@@ -432,9 +433,20 @@ commit 1ebb0da on 2026-12-24 (clean clone, empty HOME, 8 cores).
      - 40 settling conversions before the record, and the rig's breakpoints
        2 ns apart over every window of the conversion.
      - 16 settling conversions, 8 us or about seven time constants of the
-       filter's poles at 136 kHz (Q 0.70), and breakpoints only in
-       the windows after the two clock edges where the delayed edges fall.
+       filter's poles at 136 kHz (Q 0.70), and the rig's breakpoints only in
+       the windows after the two clock edges where the delayed edges fall, 2 ns
+       apart (but see the next entry).
        samos now refuses a record with fewer than 16 settling conversions or
        shorter than one period of its tone (two tests). A 20-conversion tone
        test took 179 s against 215 s, and the settle and edge benches, rerun at
        typ, slow_hot, slow_cold and fast_cold, still met their rows.
+   * - In the second CI run, on commit d511d0f (28.0 minutes), the headroom
+       record at fast_cold stopped with 'timestep too small ... cause
+       unrecorded' at 3.5112 us, 11.2 ns after CLK rose; every other run ended.
+     - The kit's OSDI restart from a failed iterate (section 2), at a delayed
+       phase edge, once the breakpoints after CLK rises were 2 ns apart.
+     - Breakpoints 1 ns apart again over the 20 ns after CLK rises, 2 ns apart
+       over the 16 ns after it falls. The same record then ran to the end
+       (output headroom 132.9 mV), and so did one with 1 ns points in both
+       windows; the settle record at typ took 147 s with each of the three
+       settings.

@@ -129,12 +129,13 @@ cover it, and signoff/pending lists it.
        HELD slews.
      - serious
      - Larger input pair with its well on VDD, folded branches that carry the whole
-       tail, a push-pull output sink. The area error fell to 0.93e-3 to
-       1.55e-3 of full scale, and a near-linear behavioural amplifier in the
-       same chain still gives 3e-4, so the row stays open (design notes,
-       section 5).
+       tail, a push-pull output sink. The area error is 3.0e-4 to 1.07e-3 of
+       full scale over the corners (CI run on commit 0e7cd0e, extracted
+       array), and a near-linear behavioural amplifier in the same chain still
+       gives 3e-4 at typ, so the row stays open (design notes, section 5).
      - Rows pulse_area and area_harmonics (bench full, every corner); the edge
-       bench's SUM excursion and HELD slope (recorded as goals).
+       bench's SUM steps as the stretch rows sum_step_drive and
+       sum_step_return, and its HELD slope in the bench's log.
    * - F2
      - Output noise 24.1 uV at slow_hot against 20 uV.
      - serious
@@ -151,8 +152,11 @@ cover it, and signoff/pending lists it.
    * - F4
      - CI took 41 minutes.
      - moderate
-     - The inl bench applies each code once, the tone records one period, the
-       tone's rows come first, and the extracted array's fingers are merged.
+     - The inl bench applies each code once, the tone records one period after
+       16 settling conversions, the tone's rows come first and the
+       stopped-clock row first among the project's rows, the rig's breakpoints
+       cover only the windows of the delayed edges, and the extracted array's
+       fingers are merged.
      - The CI run's wall time, in README.md.
    * - F5
      - The phase generator sat inside the drawn core.

@@ -18,6 +18,11 @@ xamp  vdd 0 ibias_ca vcm follower follower samos_charge_amp
 .option reltol=1e-5 abstol=1e-13 vntol=1e-8 rshunt=1e12
 
 .control
+* At slow_cold the operating point falls back to a transient op. ngspice's
+* default of 10 us left XM7's gate in the charge amplifier, behind 20 MOhm and
+* 5 pF (about 120 us), 49 mV high and the supply current at 623 uA against
+* 332 uA; 2 ms in steps of at most 1 us settles it within 0.6 mV.
+optran 1 1 1 1u 2m 0
 * two settling periods, then one analysed period on a uniform grid
 tran 10n 192u 128u 10n
 linearize v(out)

@@ -107,8 +107,50 @@ foreach state 1 2 3 4
     alterparam lo_level=$supply
     alterparam held_offset=0.25
   end
+  * At the operating point each amplifier's input sits at VCM, and the gate of
+  * each charge amplifier's XM7 at its bias VBN2 (no DC flows in its 20 MOhm):
+  * read after the AC analysis from the VGS of the input pair, and of XM7 and
+  * its mirror XMN2. At slow_cold states 3 and 4 have each come out of ngspice's
+  * transient op with HELD far from its level, or with that gate tens of mV
+  * off, and their margins were read there: the transient op runs 10 us,
+  * against 120 us for the gate, and cannot hold a loop that the bench closes at
+  * DC only through a 1 GH inductor. The analysis runs with the default dynamic
+  * gmin stepping and, where that leaves a figure more than 5 mV off, again with
+  * 100 gmin steps; a miss after that fails the run. The filter's input is
+  * checked in state 1 alone, where its margin is read: with HELD held at a
+  * drive level the filter's output is driven past its swing.
+  option gminsteps=1
   reset
-  ac dec 40 1k 2g
+  foreach attempt 1 2
+    if $attempt eq 1
+      ac dec 40 1k 2g
+    end
+    if $attempt eq 2
+      if op_error_mv gt 5
+        echo "state $state: again with 100 gmin steps"
+        option gminsteps=100
+        ac dec 40 1k 2g
+      end
+    end
+    let op_error = 0*vector(10)
+    let op_error[0] = abs(@n.xca1.xamp.xm1.nsg13_lv_pmos[vgs] - @n.xca1.xamp.xm2.nsg13_lv_pmos[vgs])
+    let op_error[1] = abs(@n.xca2.xamp.xm1.nsg13_lv_pmos[vgs] - @n.xca2.xamp.xm2.nsg13_lv_pmos[vgs])
+    let op_error[2] = abs(@n.xfl1.xamp.xm1.nsg13_lv_pmos[vgs] - @n.xfl1.xamp.xm2.nsg13_lv_pmos[vgs])
+    let op_error[3] = abs(@n.xfl2.xamp.xm1.nsg13_lv_pmos[vgs] - @n.xfl2.xamp.xm2.nsg13_lv_pmos[vgs])
+    if $state eq 1
+      let op_error[4] = abs(@n.xfl1.xfamp.xminp1.nsg13_lv_pmos[vgs] - @n.xfl1.xfamp.xminn1.nsg13_lv_pmos[vgs])
+      let op_error[5] = abs(@n.xfl2.xfamp.xminp1.nsg13_lv_pmos[vgs] - @n.xfl2.xfamp.xminn1.nsg13_lv_pmos[vgs])
+    end
+    let op_error[6] = abs(@n.xca1.xamp.xm7.nsg13_lv_nmos[vgs] - @n.xca1.xamp.xmn2.nsg13_lv_nmos[vgs])
+    let op_error[7] = abs(@n.xca2.xamp.xm7.nsg13_lv_nmos[vgs] - @n.xca2.xamp.xmn2.nsg13_lv_nmos[vgs])
+    let op_error[8] = abs(@n.xfl1.xamp.xm7.nsg13_lv_nmos[vgs] - @n.xfl1.xamp.xmn2.nsg13_lv_nmos[vgs])
+    let op_error[9] = abs(@n.xfl2.xamp.xm7.nsg13_lv_nmos[vgs] - @n.xfl2.xamp.xmn2.nsg13_lv_nmos[vgs])
+    let op_error_mv = 1e3*vecmax(op_error)
+  end
+  echo "state $state: amplifier inputs and XM7 gates within $&op_error_mv mV of VCM and VBN2"
+  if op_error_mv gt 5
+    echo "Error: state $state: an amplifier input or an XM7 gate is $&op_error_mv mV off, so this is not the loop's operating point"
+  end
   let tv = -v(sn1)/v(sg1)
   let ti = i(vca2)/(1 - i(vca2))
   let loop = (tv*ti - 1)/(tv + ti + 2)

@@ -117,6 +117,39 @@ fault of the circuit, but each stopped a bench.
      - Its four loop copies shared a VCM node with 1 kOhm and 10 pF, which coupled
        the injections between copies.
      - The stability bench feeds its copies from stiff sources.
+   * - The filterhd record at slow_cold started from an operating point with
+       the charge amplifier's XM7 gate 49 mV above its bias and the supply
+       current at 623 uA against 332 uA (the CI runs on commits 0e7cd0e and
+       105e0e8; read from the logs after the run, and by an op of the same
+       deck).
+     - Newton's iteration, gmin stepping and source stepping failed there, and
+       ngspice's transient op ran its default 10 us, against about 120 us for
+       the gate's 20 MOhm and 5 pF. signoff printed a note that an operating
+       point came from the transient fallback.
+     - The deck runs the transient op for 2 ms in steps of at most 1 us, which
+       leaves the gate 0.5 mV from its bias. The harmonics at slow_cold fell
+       from -86.2 to -93.4 dBc (signoff sim, filterhd at slow_cold, on the
+       working tree after commit 105e0e8, schematic).
+   * - In the stability bench at slow_cold, the fourth state (code -8 driven,
+       HELD 0.25 V above VCM) came out of the transient op with HELD at 0.41 V
+       instead of 0.70 V, and its margin (99.5 deg) was read there (CI runs on
+       commits 0e7cd0e and 105e0e8). With 100 gmin steps in every state, the
+       third state fell to the transient op instead, with HELD at 0.5 mV and
+       XM7's gate 614 mV above its bias; with the default stepping again, the
+       fourth state's transient op held the inputs within 0.7 mV of VCM (its
+       gate was not read in that run).
+     - The same fallback, which runs 10 us against the gate's 120 us and cannot
+       hold the loop: the bench closes it at DC only through a 1 GH inductor.
+     - After each state's AC analysis the bench reads its operating point from
+       the devices: each charge amplifier's input (and in the first state the
+       filter's) within 5 mV of VCM, from the VGS of the input pair, and each
+       XM7 gate within 5 mV of VBN2, from the VGS of XM7 and its mirror XMN2.
+       Where the default stepping misses, the analysis is run again with 100
+       gmin steps; a miss after that fails the run. The filter's input is not
+       checked in the drive states, where HELD held at a drive level drives the
+       filter's output past its swing (its input 30 mV from VCM at typ). An
+       op before each analysis did the same check at twice the time and was
+       dropped.
 
 3. Blocks
 =========
@@ -394,6 +427,12 @@ at their operating point at slow_cold; both are mended above (section 3). The
 two rows still missed, pm_charge_amp at slow_hot_fp and residue_code0 at
 fast_cold_sp, stand in signoff/pending with the analysis of section 3. The
 crossings are not part of CI.
+
+The filter_distortion figure at slow_cold above came from an operating point
+left unsettled by ngspice's transient fallback (section 2); with the fallback
+run for 2 ms the same bench gives -93.4 dBc there. The crossing runs were not
+repeated after that change, so whether the fallback was used at the three
+crossings is not known.
 
 7. Sign-off runs
 ================

@@ -489,3 +489,16 @@ unless the entry names another run.
        (output headroom 132.9 mV), and so did one with 1 ns points in both
        windows; the settle record at typ took 147 s with each of the three
        settings.
+
+The CI runs on commits 0e7cd0e (third) and 105e0e8 (fourth, 26.1 minutes) ran
+to the end with no failure of their own. The fifth, on commit ad5f5ee, took
+23.8 minutes; samos stayed SIGNOFF OPEN on the rows listed in signoff/pending
+and samos_dac passed. In it the stability bench read every state's operating
+point within 1.0 mV of VCM and VBN2 at the four corners; one state, the fourth
+at slow_cold, missed after the transient fallback and was run again with 100
+gmin steps, which gave 0.29 mV. In the same run filter_distortion gave -89.6
+dBc at worst (slow_hot; -93.4 dBc at slow_cold). signoff still notes that the
+stab and filterhd benches took an operating point from ngspice's transient
+fallback: both still reach it that way, filterhd by its 2 ms transient op and
+stab where the default stepping fails, and the checks of section 2 are what
+hold those points.

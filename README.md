@@ -11,7 +11,52 @@ Samos is a 4-bit oversampled capacitive DAC for a headset audio output, built at
  VREFP 1.00 V, VREFM 0.50 V, VREFN 0.00 V, VCM 0.45 V from the bench
 ```
 
-RESULTS_TABLE
+## Results
+
+The figures below are those of the CI run on commit ad5f5ee, 2026-12-24 (`.ci/run` on a clean clone with an empty HOME, 8 cores, 23.8 minutes): signoff's verdict was SIGNOFF OPEN for samos (23 of 31 items passed, the planted start-up fault caught) and SIGNOFF PASS for samos_dac (zero DRC errors, an LVS match, the planted layout fault caught). The tables are signoff's own, copied from build/signoff/samos/spec/table.md and build/signoff/samos_dac/spec/table.md of that run. In every samos row that simulates the array, samos_dac is its extracted layout (Magic, capacitance only, each transistor's fingers merged into one device); the other blocks are schematic, and signoff's label 'on the schematic' says only that. The tone, power and stopped-clock rows ran at the typical corner alone, as the specification allows. Every row that misses, and every part not built yet, is listed with its reason in signoff/pending; the stretch rows gate nothing.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Whole circuit: filter-output tone amplitude against its design value | at least -0.5, at most 0.5 | 0.0050909 | dB | typ | 0.0050909 | 0.0050909 | met on the schematic |
+| Supply power at 2 MHz with a full-scale tone, from the supply and the references | at most 650 | 557.32 | uW | typ | 557.32 | 557.32 | met on the schematic |
+| Static INL over the 16 codes at the held charge-amplifier output, endpoint fit | at most 0.25 | 0.0046426 | LSB | fast_cold | 0.0035732 | 0.0046426 | met on the schematic |
+| Static INL with device mismatch, 8 fixed-seed samples at the typical corner | at most 0.25 | 0.0084362 | LSB | typ sample 8 | 0.0040771 | 0.0084362 | met on the schematic |
+| Charge amplifier settles within 0.1 % of a full-scale step, worse of both step directions | at most 250 | 213.62 | ns | slow_cold | 146.29 | 213.62 | met on the schematic |
+| Charge amplifier phase margin with its real load, worse of the reset and drive phases | at least 55 | 58.616 | deg | slow_cold | 58.616 | 65.898 | met on the schematic |
+| Filter amplifier phase margin in its multiple-feedback loop with the rated output load | at least 55 | 63.835 | deg | fast_cold | 63.835 | 65.993 | met on the schematic |
+| Bias current reaches 95 % of its final value after a 10 us supply ramp ends | at most 5 | 0 | us | typ | 0 | 0 | met on the schematic |
+| Bias current change across 1.08 to 1.32 V at the corner's process and temperature | at most 10 | 1.8678 | % | slow_hot | 1.1062 | 1.8678 | met on the schematic |
+| Output noise of the amplifiers and filter, flicker included, 20 Hz to 20 kHz (.noise estimate) | at most 20 | 14.705 | uV | slow_hot | 9.0023 | 14.705 | met on the schematic |
+| Whole circuit with the rotation encoder: every code on both parities lands within 0.5 LSB | at most 0.5 | 0.033405 | LSB | fast_cold | 0.005813 | 0.033405 | met on the schematic |
+| Model SNDR in 20 Hz to 20 kHz, -1 dBFS tone at 33/65536 of fs, kit mismatch and kT/C noise | at least 74 |  | dB |  |  |  | not measured |
+| Model against transistors, worst held level over the 16 codes | at most 2 |  | mV |  |  |  | not measured |
+| Largest in-band tone with 1 % mismatch between the sub-arrays (model) | at most -85 |  | dBc |  |  |  | not measured (stretch) |
+| Self-checking bench of the rotation encoder around the model | at most 0 |  | count |  |  |  | not measured |
+| Outputs unknown after reset in the Icarus reset test | at most 0 |  | count |  |  |  | not measured |
+| Worst setup or hold slack of the routed encoder at the slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| Routing violations of the encoder after the stock flow | at most 0 |  | count |  |  |  | not measured |
+| Bare bench modulator, -1 dBFS tone at 33/65536 of fs centred on code -0.5, SQNR in 20 Hz to 20 kHz | at least 90 | 95.732 | dB | typ | 95.732 | 95.732 | met |
+| OUT against its rest level over the last 10 us of 50 us after CLK stops low after code -8 | at most 1 | 3.2e-06 | LSB | typ | 3.2e-06 | 3.2e-06 | met on the schematic |
+| Worst deviation of the HELD - VCM pulse area from a straight line over 16 codes and both parities | at most 0.0001 | 0.0010673 | FS | slow_cold | 0.00030264 | 0.0010673 | missed on the schematic |
+| Larger of the second and third harmonics that the per-code pulse areas give the bench modulator's -1 dBFS tone | at most -80 | -61.61 | dBc | slow_cold | -69.646 | -61.61 | missed on the schematic |
+| Least VDS - VDSAT of the charge-amplifier and filter output devices with codes +7 and -8 held | at least 50 | 63.877 | mV | slow_hot | 63.877 | 137.5 | met on the schematic |
+| Least VDS - VDSAT of the input-pair tail devices of both amplifiers with codes +7 and -8 held | at least 50 | 109.08 | mV | slow_cold | 109.08 | 386 | met on the schematic |
+| Least VDS - VDSAT of the filter output devices at the OUT extremes of codes +7 and -8 into the rated load | at least 50 | 63.877 | mV | slow_hot | 63.877 | 182.44 | met on the schematic |
+| Larger of the second and third harmonics at OUT, -1 dBFS at 15.625 kHz into the rated load | at most -80 | -89.64 | dBc | slow_hot | -95.914 | -89.64 | met on the schematic |
+| Return phase from the mid gates closing to the reset closing, shortest over the step record | at least 90 | 95.43 | ns | fast_cold | 95.43 | 141.99 | met on the schematic |
+| Time the reset stays closed before CLK rises, shortest over the step record | at least 60 | 100.48 | ns | slow_hot | 100.48 | 150.31 | met on the schematic |
+| Thermal noise density of an rsil resistor alone in .noise against 4kTR | at least 0.99, at most 1.01 | 1 | ratio | typ | 1 | 1 | met |
+| Thermal noise density of an rppd resistor alone in .noise against 4kTR | at least 0.99, at most 1.01 | 1 | ratio | typ | 1 | 1 | met |
+| Code-0 level after code +7 against the one after code -8 | at most 0.3 | 0.26664 | mV | typ | 0.17184 | 0.26664 | met on the schematic |
+| Largest bottom-plate distance from VREFM at the end of the zero phase after codes +7 and -8 | at most 0.5 | 0.00045944 | mV | slow_hot | 1.9798e-05 | 0.00045944 | met on the schematic |
+| Largest SUM step at the drive edge of codes +7 and -8 | at most 70 | 94.677 | mV | slow_cold | 77.333 | 94.677 | missed on the schematic (stretch) |
+| Largest SUM step at the return edge of codes +7 and -8 | at most 70 | 76.137 | mV | slow_cold | 69.316 | 76.137 | missed on the schematic (stretch) |
+
+The drawn array, simulated from its extracted layout with the other blocks as schematic:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Static INL over the 16 codes at the held charge-amplifier output, with the extracted array and drivers | at most 0.25 | 0.0046426 | LSB | fast_cold | 0.0035732 | 0.0046426 | met |
 
 The datasheet is doc/datasheet.rst, the review of the plan doc/design_review.rst, and the design failures met so far doc/design_notes.rst.
 

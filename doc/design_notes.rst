@@ -127,7 +127,7 @@ fault of the circuit, but each stopped a bench.
        the gate's 20 MOhm and 5 pF. signoff printed a note that an operating
        point came from the transient fallback.
      - The deck runs the transient op for 2 ms in steps of at most 1 us, which
-       leaves the gate 0.5 mV from its bias. The harmonics at slow_cold fell
+       leaves the gate within 1 mV of its bias. The harmonics at slow_cold fell
        from -86.2 to -93.4 dBc (signoff sim, filterhd at slow_cold, on the
        working tree after commit 105e0e8, schematic).
    * - In the stability bench at slow_cold, the fourth state (code -8 driven,

@@ -11,14 +11,15 @@ BENCH_HDL := bench/hdl/samos_tone.sv bench/hdl/samos_modulator.sv
 STIMULI   := tone levels steps hold once
 COSIM     := $(STIMULI:%=build/cosim/%.vvp)
 
-.PHONY: all build smoke pytest check signoff test sim tone-corners crossings plots layout extracted layout-plot clean
+.PHONY: all build smoke rtl pytest check signoff test sim tone-corners crossings plots layout extracted layout-plot clean
 
 all: build
 
 # ------------------------------------------------------------------------------
 # Encoder images for d_cosim and the Icarus benches
 # ------------------------------------------------------------------------------
-build: $(COSIM) build/modulator_tb.vvp build/rotator_smoke.vvp
+build: $(COSIM) build/modulator_tb.vvp build/rotator_smoke.vvp build/rotator_tb.vvp build/rotator_reset.vvp \
+       build/model/samos_model.vvp
 
 stimulus_tone   := 0
 stimulus_levels := 1
@@ -34,9 +35,21 @@ build/modulator_tb.vvp: $(BENCH_HDL) bench/hdl/samos_modulator_tb.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -o $@ $^
 
+build/model/samos_model.vvp: $(ROTATOR) $(BENCH_HDL) model/samos_model.sv bench/hdl/samos_model_run.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -o $@ $^
+
 build/rotator_smoke.vvp: $(ROTATOR) bench/hdl/samos_rotator_smoke.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -o $@ $^
+
+build/rotator_tb.vvp: $(ROTATOR) $(BENCH_HDL) model/samos_model.sv bench/hdl/samos_rotator_tb.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -o $@ -s samos_rotator_tb $^
+
+build/rotator_reset.vvp: $(ROTATOR) bench/hdl/samos_rotator_reset.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -o $@ -s samos_rotator_reset $^
 
 # ------------------------------------------------------------------------------
 # Drawn array (needs the klayout module)
@@ -64,6 +77,16 @@ layout-plot: build/layout/samos_dac.gds
 smoke: build/rotator_smoke.vvp
 	vvp -n $< | tee build/rotator_smoke.log
 	grep -qx 'failures = 0' build/rotator_smoke.log
+
+# The model ends the run early on a bad parameter file and vvp still exits 0,
+# so a log without its figure fails the target.
+rtl: build/rotator_tb.vvp build/rotator_reset.vvp
+	vvp -n build/rotator_tb.vvp +model=tests/cases/model_ideal.txt > build/rotator_tb.log; \
+	status=$$?; cat build/rotator_tb.log; \
+	[ $$status -eq 0 ] && grep -q '^failures = [0-9]*$$' build/rotator_tb.log
+	vvp -n build/rotator_reset.vvp > build/rotator_reset.log; \
+	status=$$?; cat build/rotator_reset.log; \
+	[ $$status -eq 0 ] && grep -q '^unknown_outputs = [0-9]*$$' build/rotator_reset.log
 
 pytest:
 	$(PYTHON) -m pytest -q tests

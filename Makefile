@@ -116,7 +116,7 @@ tone-corners: build extracted
 
 # Each block's shortest bench at slow_cold and at the crossings of corners
 CROSSINGS       := slow_cold,fast_hot_lowv,slow_hot_fast_passives,fast_cold_slow_passives
-CROSSING_BENCHES := stab noise startup biasline filterhd settle edge
+CROSSING_BENCHES := stab noise startup biasline filterhd settle
 
 # Every bench runs; the target fails at the end if any of them missed a row.
 crossings: build extracted

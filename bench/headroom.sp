@@ -2,13 +2,13 @@
 .include $ROOT/design/samos.spice
 .include $ROOT/bench/samos_rig.spice
 .model cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/hold.vvp"]
-.param clock_start=1u clock_pulses=0
+.param clock_start=0.3u clock_pulses=0
 
-* +7 from conversion 2 to 25 and -8 from 26 to 49, so the filter output has
-* settled at each extreme by conversions 20 and 45
+* +7 from conversion 4 to 23 and -8 from 24, so the filter output has
+* settled at each extreme by conversions 21 and 42
 .param high_start={clock_start + 20*500n}
-.param low_start={clock_start + 45*500n}
-.param finish={clock_start + 50*500n}
+.param low_start={clock_start + 41*500n}
+.param finish={clock_start + 44*500n}
 .csparam high_start={high_start}
 .csparam low_start={low_start}
 .csparam finish={finish}

@@ -2,10 +2,11 @@
 .include $ROOT/design/samos.spice
 .include $ROOT/bench/samos_rig.spice
 .model cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/levels.vvp"]
-.param clock_start=1u clock_pulses=0
+.param clock_start=0.3u clock_pulses=0
 
-* two leading zeros, 32 coded conversions, two trailing zeros
-.param finish={clock_start + 38*500n}
+* two leading zeros, then 32 coded conversions; the record ends just after
+* the last one, once the next CLK edge has risen
+.param finish={clock_start + 34*500n + 50n}
 .tran 10n {finish} 0 {max_step}
 
 .include $ROOT/bench/levels_record.spice

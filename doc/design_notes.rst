@@ -502,3 +502,130 @@ stab and filterhd benches took an operating point from ngspice's transient
 fallback: both still reach it that way, filterhd by its 2 ms transient op and
 stab where the default stepping fails, and the checks of section 2 are what
 hold those points.
+
+8. Real-number model
+====================
+
+The model (model/samos_model.sv) is driven by samos_rotator itself and, in its
+bench, by the bench modulator. Each clock is one conversion. The charge of the
+selected units, sum of C_i dV_i with dV_i = +0.5 V or -0.5 V, lands on CF, and
+the held level follows from charge conservation on the summing node,
+
+    CF (HELD - rest) = (CF + Csum) (g(HELD) - g(rest)) - sum of C_i dV_i,
+
+where g is the charge amplifier's DC transfer (SUM - VCM against HELD) with the
+filter and the rated load attached, and rest is the zero-phase level at which
+g(rest) + VCM = rest. The pulse area is the rest area plus the code's pulse
+width times (HELD - rest), and the reset's noise sample adds its rms times a
+unit normal draw times the time from the reset's opening to its closing. OUT
+is the filter's DC transfer at VCM plus the area over the period.
+
+The model bench (python3 -m samos.model model) takes every parameter from
+simulations at the corner under test, in its own folder:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Source
+   * - C_i, CF, wire capacitance on SUM
+     - the extracted samos_dac netlist, each cap_cmim shape valued by an AC
+       current at the corner, plus the wires from SUM to each bottom plate and
+       to HELD
+   * - unit mismatch
+     - 1 % over the square root of the unit's area (0.104 %), drawn with seed 1
+   * - g(HELD)
+     - DC sweep of the charge amplifier, filter and bias, with a bench servo on
+       SUM so that the op-amp's own loop gain sets each point
+   * - filter transfer
+     - DC sweep of the filter from HELD to OUT into the rated load
+   * - noise sample
+     - .noise of the whole circuit resting in the zero phase, output
+       (SUM - HELD) + (Csum / CF) SUM, integrated from 1 MHz to 10 GHz; Csum
+       takes the input device's whole gate capacitance
+   * - pulse width per code, rest area, hold time
+     - the whole chain applying every code once (the inl record), each code's
+       area divided by the model's own level for the same units
+
+The agree bench (python3 -m samos.model agree) feeds the chain's codes to the
+model with the nominal capacitances and compares the held levels relative to
+code 0. No level of the chain enters the prediction.
+
+The following failures were met while the model was built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With ideal parameters the model gave 79.2 dB against the bare
+       modulator's 95.7 dB.
+     - The record started one conversion early, with the modulator's reset
+       code, so it held 65535 tone samples and a zero and was no longer
+       coherent.
+     - The tone run skips the conversion after reset, as the modulator's own
+       bench does; the ideal model then gives 95.73 dB.
+   * - One tone run of 65536 conversions took 82 s in Icarus.
+     - A linear search through each table and 20 iterations of the level.
+     - Evenly spaced tables looked up by index, and 4 iterations, since g
+       moves by microvolts: 5.4 s.
+   * - The first chain record at slow_hot stopped the bench although ngspice
+       ran to the end.
+     - The bench failed on any line naming a singular matrix, which ngspice
+       prints and recovers from during gmin stepping.
+     - The bench fails on errors, aborted runs and 'timestep too small', and
+       on any missing output.
+   * - The filter's DC sweep would not run.
+     - samos_bias needs both its receivers; a resistor on IBIAS_CA is no
+       receiver for a current source.
+     - The charge amplifier is attached as a follower, as in the filterhd
+       bench.
+
+The model misses its SNDR row, and three terms each take it under 74 dB at
+slow_hot (signoff sim on commit 12ebb0b, extracted array):
+
+- The reset's noise sample is 258 uV rms against 47 uV for kT/CF alone. The
+  charge amplifier's wideband noise in the zero phase, multiplied by Csum / CF
+  (7.2 pF over 2.47 pF), dominates. Held for 397 ns of the 500 ns period, its
+  in-band share alone limits the SNDR to about 69 dB. The plan's budget line
+  (21 uV in band) took 2kT/Cc with Cc of 8 pF for the op-amp's part, which the
+  folded cascode with its boosters exceeds by more than two.
+- The pulse-area bow of the pulse_area row (section 5) gives a second harmonic
+  of -68.8 dBc in the model's areas.
+- The filter's DC transfer bends by 0.6 % over the HELD range (second
+  harmonic near -70 dBc at -1 dBFS). Its output stage is capacitor-coupled, so
+  at DC the coupling capacitor carries no signal, while at 15.6 kHz the
+  filterhd bench measures -89.6 dBc. The test tone at 1 kHz lies near the
+  coupling corner, so the DC curve is the pessimistic one.
+
+None of the three was attempted in this design stop, and the row stands in
+signoff/pending with its figure. The stretch row of 1 % sub-array mismatch
+reports the largest in-band tone of the whole model, which is the second
+harmonic above. The tone that the 1 % itself adds is printed beside it
+(tone_mismatch_added_dbc, -96.7 dBc at slow_hot). It is the swap that keeps it
+there. A test of the model with ideal parameters shows that 1 % between the
+sub-arrays does raise the in-band noise floor (95.7 to 77.0 dB), because the
+swap also moves the shaped quantization noise near fs/2 into the band.
+
+9. Rotation encoder
+===================
+
+The testbench (bench/hdl/samos_rotator_tb.sv) runs the encoder inside the model
+with ideal parameters (tests/cases/model_ideal.txt) and checks each conversion
+against its own reference of the four pointers and the swap: every hi and lo
+line, hi and lo never both asserted, HELD against VCM - k LSB, and the balance
+of use counts within each use. Its record applies every code twice in a row,
+every pair of signs in both orders, 4096 random codes with a fixed seed, and
+the modulator's tone for 65536 conversions, 69889 conversions in all. The reset
+test (bench/hdl/samos_rotator_reset.sv) resets with the code unknown and with
+the clock running, and counts unknown output bits over 24 conversions.
+A copy of the encoder with the reset taken off the parity register gave 380
+unknown bits, and one with it taken off any pointer 192.
+
+flow/run takes the encoder through the stock OpenROAD flow of the kit on one
+thread, with CORNERS = slow fast, the application's 500 ns period and a 5 %
+derate, and reads setup and hold slack from the routed database at each corner
+alone. In its first runs the clock root drove 16 leaf buffers against
+Liberty's fanout limit of 8 with a buffer distance of 100 um. At 50 um the tree
+has three levels and no electrical violation.

@@ -17,8 +17,7 @@ F11 from a further reading of the amended plan, close the table.
 ===========
 
 The table gives each finding, the fix taken and the test or run that covers it.
-Where the covering bench is not built yet, the table names the bench that will
-cover it, and signoff/pending lists it.
+Where a fix leaves a row unmet, signoff/pending lists the row with its figure.
 
 .. list-table::
    :header-rows: 1
@@ -89,15 +88,21 @@ cover it, and signoff/pending lists it.
    * - R9
      - The kT/C line left out the reset gate's own kT/CF.
      - moderate
-     - The kT/C term is 14 uV, integrated as charge on the isolated summing node.
-     - The model bench, not built yet.
+     - The kT/C term is integrated as charge on the isolated summing node. The
+       simulated sample is 258 uV rms at slow_hot against 47 uV for kT/CF
+       alone, because the op-amp's zero-phase noise times Csum / CF dominates
+       (design notes, section 8), so the term exceeds its budget.
+     - The model bench prints the sample (ktc_sample_uv) beside the hand value
+       of kT/CF (ktc_reset_hand_uv) at every corner; row model_sndr.
    * - R10
      - One period of the specification's tone is 1986 conversions, 30 to 80 minutes
        on one thread.
      - moderate
      - The tone bench runs at fs/128 for one period after 16 settling
-       conversions; the 1 kHz record is a make target of the model.
-     - Bench tone, timed in CI at typ (the time is in the run's log).
+       conversions. The specification's tone at 33/65536 of fs runs in the
+       real-number model.
+     - Bench tone, timed in CI at typ (the time is in the run's log), and row
+       model_sndr (bench model, every corner).
    * - R11
      - A clock stopped high keeps the drive on and leakage walks HELD.
      - moderate
@@ -119,9 +124,9 @@ cover it, and signoff/pending lists it.
        second harmonic would leave 40 dB at OUT.
      - serious
      - The filter's harmonics into the rated load are a row at every corner. The
-       model will take the filter's large-signal transfer before its SNDR.
-     - Row filter_distortion (bench filterhd). The model's use of it is not built
-       yet.
+       model takes the filter's DC transfer into the rated load before its SNDR.
+     - Row filter_distortion (bench filterhd) and row model_sndr, whose model
+       maps each conversion's mean level through the filter's DC transfer.
    * - F1
      - The pulse area bows with the square of the code (1.85e-3 to 2.24e-3 of
        full scale over the corners), which the swap cannot move; SUM steps by up
@@ -174,8 +179,8 @@ cover it, and signoff/pending lists it.
      - A gain that sags at the HELD extremes bends the area.
      - serious
      - Gain-boosted folded cascode with a push-pull output.
-     - Rows inl and pulse_area. The op-amp's DC transfer in the model is not
-       built yet (signoff/pending).
+     - Rows inl and pulse_area, and the op-amp's DC transfer with the filter
+       attached in the model (rows model_sndr and model_agreement).
    * - F8
      - A slewing return leaves a residue at the reset that is not proportional
        to the code.
@@ -198,4 +203,5 @@ cover it, and signoff/pending lists it.
      - The reset's kT/C sample stays on HELD longer than the signal.
      - moderate
      - The model holds the sample from the reset's opening to its closing.
-     - The model's kT/C term; the model is not built yet (signoff/pending).
+     - The model holds each sample for the measured time from the reset's
+       opening to its closing (397 ns at slow_hot); row model_sndr.

@@ -12,6 +12,7 @@ import argparse
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -343,10 +344,17 @@ def chain_record(place):
     """Transient of the whole chain applying every code once, as the inl bench does."""
     rig = ROOT / "bench" / "samos_rig.spice"
     image = ROOT / "build" / "cosim" / "once.vvp"
+    if not image.is_file():
+        raise ModelError(f"{image} is missing (make build)")
+
+    # Icarus runs the image in-process, and runs started together from one image
+    # path came up with no ports, so each run loads its own copy.
+    local = place["folder"] / f"cosim{os.getpid()}.vvp"
+    shutil.copyfile(image, local)
     deck = preamble("whole chain applying every code once", place) + f""".include {rig}
-.model cosim d_cosim simulation="ivlng" sim_args=["{image}"]
-.param clock_start=1u clock_pulses=0
-.param finish={{clock_start + 22*500n}}
+.model cosim d_cosim simulation="ivlng" sim_args=["./{local.name}"]
+.param clock_start=0.3u clock_pulses=0
+.param finish={{clock_start + 18*500n + 50n}}
 .tran 10n {{finish}} 0 {{max_step}}
 .control
 save v(clk) v(xsamos.held) v(vcm) v(odd) v(applied0) v(applied1) v(applied2) v(applied3) v(xsamos.ph_zero)
@@ -367,7 +375,9 @@ wrdata chain.txt clk held vcm odd applied0 applied1 applied2 applied3 ph_zero
 .endc
 .end
 """
-    simulate(deck, place["folder"], "chain")
+    log = simulate(deck, place["folder"], "chain")
+    if "mismatched XSPICE/co-simulator" in log:
+        raise ModelError("chain: the encoder image came up with the wrong ports")
     table = waveform.read(place["folder"] / "chain.txt", RECORD)
     return table, levels.conversions(table, place["vdd"])
 

@@ -6,7 +6,7 @@
 // Runs inside ngspice through d_cosim. STIMULUS selects the code source:
 // 0 the modulated tone, 1 every code twice (both parities), 2 the step
 // pattern 0, +7, 0, -8, 0, whose odd length alternates the parities, 3 code +7
-// held for 24 conversions and then -8 for 24, 4 every code once. New codes
+// held for 20 conversions and then -8, 4 every code once. New codes
 // appear at the rising CLK, as a modulator in the application would deliver them.
 module samos_cosim #(
     parameter int STIMULUS = 0,
@@ -66,14 +66,14 @@ module samos_cosim #(
 
     always_comb begin
         case (STIMULUS)
-            1: listed = (conversion < 4 || conversion >= 36) ? 4'd0 : 4'((conversion - 4) / 2 - 8);
+            1: listed = (conversion < 1 || conversion >= 33) ? 4'd0 : 4'((conversion - 1) / 2 - 8);
             2: case (conversion % 5)
                    1:       listed = 4'd7;
                    3:       listed = 4'd8;
                    default: listed = 4'd0;
                endcase
-            3: listed = (conversion < 2) ? 4'd0 : (conversion < 26) ? 4'd7 : 4'd8;
-            4: listed = (conversion < 4 || conversion >= 20) ? 4'd0 : 4'(conversion - 4 - 8);
+            3: listed = (conversion < 2) ? 4'd0 : (conversion < 22) ? 4'd7 : 4'd8;
+            4: listed = (conversion < 1 || conversion >= 17) ? 4'd0 : 4'(conversion - 1 - 8);
             default: listed = 4'd0;
         endcase
     end

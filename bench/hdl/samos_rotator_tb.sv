@@ -69,7 +69,7 @@ module samos_rotator_tb;
     task automatic fail(input string what);
         failures = failures + 1;
         if (failures <= SHOWN)
-            $display("error: conversion %0d: %s", conversions, what);
+            $display("failure at conversion %0d: %s", conversions, what);
     endtask
 
     task automatic expect_vector(input string name, input logic [15:0] got, input logic [15:0] want);
@@ -245,7 +245,7 @@ module samos_rotator_tb;
         if (to_positive == 0) fail("no change from a negative to a positive code");
 
         if (failures > SHOWN)
-            $display("error: %0d further failures not shown", failures - SHOWN);
+            $display("%0d further failures not shown", failures - SHOWN);
         $display("conversions = %0d", conversions);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);

@@ -66,10 +66,14 @@ The datasheet is doc/datasheet.rst, the review of the plan doc/design_review.rst
 
 `make sim` runs the whole circuit at the typical corner: the tone bench, with the encoder in Icarus through d_cosim, the modulator of the testbench, the extracted array and every other analog block as transistors.
 
-`make test` is what CI runs (through .ci/run): it builds the encoder images and the extracted array, runs the encoder's smoke test and the measurement tests, then `signoff run` whole on signoff/samos.toml and signoff/samos_dac.toml side by side, and prints signoff/pending.
+`make test` is what CI runs (through .ci/run): it builds the encoder and model images and the extracted array, runs the encoder's smoke test and the measurement tests, then `signoff run` whole on signoff/samos.toml and signoff/samos_dac.toml side by side, and prints signoff/pending.
+
+`make rtl` runs the encoder's self-checking testbench inside the real-number model and its reset test in Icarus. `flow/run` takes the encoder through the kit's stock OpenROAD flow on one thread into build/flow and prints its worst slack and routing violations. `python3 -m samos.model model` and `python3 -m samos.model agree` are the model's two benches; signoff runs them at each corner, and they simulate the blocks there before they run model/samos_model.sv.
+
+`make plots` draws the datasheet's plots in doc/plots from the last sign-off run (`make plots RUN="CI run on commit ..."` names the run on each plot).
 
 `make crossings` runs each block's shortest bench at slow_cold and at the three crossings that the sign-off corners leave out (bench/crossings.toml); `make tone-corners` runs the tone record at the other three corners. Neither runs in CI.
 
 ## Tools
 
-The project needs these tools on PATH: ngspice 45 with d_cosim and the ihp-sg13g2 kit under $PDK_ROOT, Icarus Verilog 13, Magic and netgen (for signoff's extraction and LVS), GNU make, Python 3 with NumPy and pytest, KLayout's Python module (in $PYTHON_EXE, or klayout from PyPI) for the layout script, matplotlib for `make plots` only, and `signoff`, the project's sign-off. signoff judges the benches, the corners and the limits; its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending.
+The project needs these tools on PATH: ngspice 45 with d_cosim and the ihp-sg13g2 kit under $PDK_ROOT, Icarus Verilog 13, Magic and netgen (for signoff's extraction and LVS), Yosys and OpenROAD with the OpenROAD flow scripts in $FLOW_HOME (GNU time and PyYAML, which .ci/run installs if they are missing), GNU make, Python 3 with NumPy and pytest, KLayout's Python module (in $PYTHON_EXE, or klayout from PyPI) for the layout script, matplotlib for `make plots` only, and `signoff`, the project's sign-off. signoff judges the benches, the corners and the limits; its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending.

@@ -503,6 +503,49 @@ fallback: both still reach it that way, filterhd by its 2 ms transient op and
 stab where the default stepping fails, and the checks of section 2 are what
 hold those points.
 
+The seventh CI run, on commit 12ebb0b with the model, the encoder's benches
+and the two new planted faults, took 46.3 minutes and failed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The model and agree benches gave no figure at any corner. Their chain
+       records held code 0 throughout, and one of them hung until its 20-minute
+       limit.
+     - The eight chain runs started together and loaded one encoder image by
+       one path. Icarus runs inside ngspice, and the image came up with no
+       ports ('mismatched XSPICE/co-simulator input counts: 3/0').
+     - Each run loads its own copy of the image, and a chain log that names
+       mismatched co-simulator ports stops the bench.
+   * - The planted encoder fault was not counted as caught.
+     - The testbench's failure lines began with 'error:', which signoff reads
+       as a bench that could not run.
+     - The lines begin with 'failure at conversion', and the figure is the
+       count.
+   * - The planted array fault ran on the old extraction, which signoff
+       refused.
+     - Its build step drew the layout again but did not extract it.
+     - The build step is 'make layout extracted'.
+   * - CI took 46.3 minutes against 30, 41 without the hung run. Every
+       whole-circuit record ran slower than in the sixth run (the tone record
+       2061 s against 1506 s), because the new benches kept every core busy
+       for longer.
+     - The code records spent 1 us before the clock and up to four
+       conversions before the codes and after them, the headroom record held
+       each extreme five conversions past its window, and the step pattern ran
+       twice, once for the settle bench and once for the edge bench.
+     - The clock starts at 0.3 us in the code and headroom records, the codes
+       follow two leading conversions, and each record ends just after the
+       next CLK edge (inl 9.35 us against 12 us, full 17.35 us against 20 us,
+       headroom 22.3 us against 26 us). The settle bench also takes the edge
+       bench's figures from its own record. Rerun at typ, the settle and
+       headroom figures were unchanged, the INL moved from 0.0044 to
+       0.0053 LSB and the function bench's level error from 0.0174 to
+       0.0181 LSB.
+
 8. Real-number model
 ====================
 
@@ -518,7 +561,7 @@ filter and the rated load attached, and rest is the zero-phase level at which
 g(rest) + VCM = rest. The pulse area is the rest area plus the code's pulse
 width times (HELD - rest), and the reset's noise sample adds its rms times a
 unit normal draw times the time from the reset's opening to its closing. OUT
-is the filter's DC transfer at VCM plus the area over the period.
+is the filter's large-signal transfer at VCM plus the area over the period.
 
 The model bench (python3 -m samos.model model) takes every parameter from
 simulations at the corner under test, in its own folder:
@@ -538,7 +581,9 @@ simulations at the corner under test, in its own folder:
      - DC sweep of the charge amplifier, filter and bias, with a bench servo on
        SUM so that the op-amp's own loop gain sets each point
    * - filter transfer
-     - DC sweep of the filter from HELD to OUT into the rated load
+     - a 15.625 kHz sine of 0.13 V at HELD into the filter and the rated load,
+       as in the filterhd bench, OUT fitted with a cubic in its own
+       fundamental
    * - noise sample
      - .noise of the whole circuit resting in the zero phase, output
        (SUM - HELD) + (Csum / CF) SUM, integrated from 1 MHz to 10 GHz; Csum
@@ -576,30 +621,36 @@ The following failures were met while the model was built.
        prints and recovers from during gmin stepping.
      - The bench fails on errors, aborted runs and 'timestep too small', and
        on any missing output.
+   * - In the CI run on commit 352a9ff the model gave 15.8 dB at slow_cold
+       against 53 to 63 dB at the other corners.
+     - The filter's transfer came from a DC sweep, in which OUT stuck near
+       0.68 V below a HELD of 0.42 V at slow_cold. The output stage is
+       capacitor-coupled, so at DC its upper device carries only its bias,
+       while the filterhd bench drives OUT to 0.78 V at 15.6 kHz.
+     - The transfer is taken from a 15.625 kHz sine, OUT fitted with a cubic in
+       its own fundamental. Its harmonics for the model's range are
+       -102 dBc (slow_cold) and -106 dBc (typ); the filterhd row, -89.6 dBc at
+       worst, keeps the part that a static curve cannot hold.
    * - The filter's DC sweep would not run.
      - samos_bias needs both its receivers; a resistor on IBIAS_CA is no
        receiver for a current source.
      - The charge amplifier is attached as a follower, as in the filterhd
        bench.
 
-The model misses its SNDR row, and three terms each take it under 74 dB at
-slow_hot (signoff sim on commit 12ebb0b, extracted array):
+The model misses its SNDR row, and two terms each take it under 74 dB at
+slow_hot (signoff sim on commit 12ebb0b, extracted array, with the filter's DC
+transfer that the next commit replaced):
 
 - The reset's noise sample is 258 uV rms against 47 uV for kT/CF alone. The
   charge amplifier's wideband noise in the zero phase, multiplied by Csum / CF
   (7.2 pF over 2.47 pF), dominates. Held for 397 ns of the 500 ns period, its
   in-band share alone limits the SNDR to about 69 dB. The plan's budget line
-  (21 uV in band) took 2kT/Cc with Cc of 8 pF for the op-amp's part, which the
-  folded cascode with its boosters exceeds by more than two.
+  (21 uV in band) took 2kT/Cc with Cc of 8 pF for the op-amp's part, which
+  with kT/CF gives 118 uV a sample, less than half of the simulated figure.
 - The pulse-area bow of the pulse_area row (section 5) gives a second harmonic
   of -68.8 dBc in the model's areas.
-- The filter's DC transfer bends by 0.6 % over the HELD range (second
-  harmonic near -70 dBc at -1 dBFS). Its output stage is capacitor-coupled, so
-  at DC the coupling capacitor carries no signal, while at 15.6 kHz the
-  filterhd bench measures -89.6 dBc. The test tone at 1 kHz lies near the
-  coupling corner, so the DC curve is the pessimistic one.
 
-None of the three was attempted in this design stop, and the row stands in
+Neither term was attempted in this design stop, and the row stands in
 signoff/pending with its figure. The stretch row of 1 % sub-array mismatch
 reports the largest in-band tone of the whole model, which is the second
 harmonic above. The tone that the 1 % itself adds is printed beside it

@@ -40,6 +40,7 @@ SUBARRAY_MISMATCH = 0.01
 # Transfer tables on evenly spaced HELD levels
 TRANSFER_RANGE = (0.10, 0.80)
 FILTER_RANGE = (0.25, 0.65)
+FILTER_AMPLITUDE = 0.13
 TABLE_STEP = 0.005
 
 # Sampled noise is taken from 1 MHz up: slower op-amp noise is common to the
@@ -263,26 +264,47 @@ wrdata transfer.txt v(held) offset v(target)
 
 
 def filter_transfer(place):
-    """The filter's DC transfer from HELD to OUT into the rated load."""
-    deck = preamble("filter DC transfer into the rated load", place) + SUPPLIES + f"""
-vheld held_source 0 {VCM}
-rheld held_source held 10
+    """The filter's large-signal transfer from HELD to OUT into the rated load.
+
+    Its output stage is capacitor-coupled, so a DC sweep does not show how it drives
+    an audio-band signal (at slow_cold OUT stuck near 0.68 V). A 15.625 kHz sine at
+    HELD is used instead, as in the filterhd bench, with an amplitude that covers the
+    model's mean levels. OUT over the last period is fitted with a cubic in its own
+    fundamental, and the table maps HELD through the fundamental's gain into that cubic.
+    """
+    frequency, amplitude = 15.625e3, FILTER_AMPLITUDE
+    period = 1 / frequency
+    deck = preamble("filter large-signal transfer into the rated load", place) + SUPPLIES + f"""
+vheld held_source 0 sin({VCM} {amplitude} {frequency:g} 0 0 0)
+rheld held_source held 50
 xfilter vdd 0 ibias_filter vcm held out samos_filter
 xbias vdd 0 ibias_ca ibias_filter samos_bias
 xamp vdd 0 ibias_ca vcm follower follower samos_charge_amp
 rload out 0 10k
 cload out 0 20p
-.option rshunt=1e12
+.option reltol=1e-5 abstol=1e-13 vntol=1e-8 rshunt=1e12
 .control
-dc vheld {FILTER_RANGE[0] - 0.02} {FILTER_RANGE[1] + 0.02} 0.0025
+optran 1 1 1 1u 2m 0
+tran 10n {3 * period:.9g} {2 * period:.9g} 10n
+linearize v(out)
 set wr_singlescale
-wrdata filter.txt v(held) v(out)
+wrdata filter.txt v(out)
 .endc
 .end
 """
     simulate(deck, place["folder"], "filter")
-    data = read_columns(place["folder"] / "filter.txt", 3)
-    return evenly(data[:, 1], data[:, 2], *FILTER_RANGE)
+    data = read_columns(place["folder"] / "filter.txt", 2)
+    time, out = data[:, 0], data[:, 1]
+    time, out = time[:-1], out[:-1]
+    if len(out) < 1000:
+        raise ModelError(f"filter: {len(out)} samples over the analysed period")
+    angle = 2 * np.pi * frequency * (time - time[0])
+    cosine, sine = 2 * np.mean(out * np.cos(angle)), 2 * np.mean(out * np.sin(angle))
+    fundamental = cosine * np.cos(angle) + sine * np.sin(angle)
+    gain = -math.hypot(cosine, sine) / amplitude
+    cubic = np.polyfit(fundamental, out, 3)
+    grid = np.arange(FILTER_RANGE[0], FILTER_RANGE[1] + TABLE_STEP / 2, TABLE_STEP)
+    return grid, np.polyval(cubic, gain * (grid - VCM))
 
 
 def sampled_noise(place, capacitances):

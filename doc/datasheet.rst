@@ -19,6 +19,16 @@ so the mismatch inside a sub-array is shaped by 1 - z^-2 and the mismatch betwee
 them falls at fs/2 - 2m fsig. The encoder is samos_rotator (SystemVerilog); the
 modulator that feeds it belongs to the application.
 
+The block diagram shows the signal path.
+
+.. code-block:: text
+
+   code[3:0] -> samos_rotator -hi/lo x64-> samos_dac --SUM--+--> samos_charge_amp --HELD--> samos_filter --> OUT
+     clocked by LOGIC_CLK                 | 32 Cu + CF    |    (samos_reset across CF)      (MFB, gain -2)
+                                          +-- CF to HELD -+
+   CLK -> samos_phase -> SEL SELB DRV DRVB, PH_ZERO, LOGIC_CLK
+   samos_bias -> IBIAS_CA, IBIAS_FILTER
+
 2. Ports
 ========
 
@@ -158,22 +168,361 @@ Each block is one file in design/.
      - cascoded beta multiplier on rppd with a kick start-up, two 10 uA outputs
      - 26 uA
 
-6. Performance
+6. Encoder
+==========
+
+samos_rotator registers the code on LOGIC_CLK and drives 64 lines, each unit's
+HI and LO, which change only while every unit rests at VREFM. It keeps one
+pointer for each of the four uses (A up, A down, B up, B down), takes |k| units
+from the pointer of the conversion's use, wrapping round the sub-array, and
+advances that pointer by |k|. The parity register swaps the roles of A and B
+every conversion. The routed encoder (flow/run, the kit's stock OpenROAD flow)
+has 470 cells on 7385 um2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Width
+     - Description
+   * - clk
+     - 1
+     - LOGIC_CLK
+   * - rst_n
+     - 1
+     - asynchronous reset, low active; clears the pointers, the parity and the outputs
+   * - code
+     - 4
+     - two's complement, -8 to +7
+   * - hi_a, lo_a, hi_b, lo_b
+     - 16 each
+     - registered unit selections of sub-arrays A and B
+
+7. Results
+==========
+
+The figures below are those of the CI run on commit 352a9ff (`.ci/run` on a
+clean clone with an empty HOME, 8 cores, 43.2 minutes), copied from
+signoff's tables of that run. Each row gives its worst figure over the corners
+and mismatch samples that it runs at, and the view that was simulated. In the
+view "extracted array" the array and its drivers are the extracted layout
+(Magic, capacitance only) and every other block is its schematic. The model's
+parameters come from the same views at the same corner. The tone, power and
+stopped-clock rows run at the typical corner only, as the specification allows,
+and the encoder's rows are logic with no analog corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Corner
+     - View
+     - Status
+   * - function_tone
+     - at least -0.5, at most 0.5
+     - 0.0050909 dB
+     - typ
+     - extracted array, other blocks schematic
+     - met
+   * - power
+     - at most 650
+     - 557.32 uW
+     - typ
+     - extracted array, other blocks schematic
+     - met
+   * - inl
+     - at most 0.25
+     - 0.0052713 LSB
+     - typ
+     - extracted array, other blocks schematic
+     - met
+   * - inl_mismatch
+     - at most 0.25
+     - 0.0080751 LSB
+     - typ sample 7
+     - extracted array, other blocks schematic
+     - met
+   * - settling
+     - at most 250
+     - 213.62 ns
+     - slow_cold
+     - extracted array, other blocks schematic
+     - met
+   * - pm_charge_amp
+     - at least 55
+     - 58.616 deg
+     - slow_cold
+     - extracted array, other blocks schematic
+     - met
+   * - pm_filter_amp
+     - at least 55
+     - 63.835 deg
+     - fast_cold
+     - extracted array, other blocks schematic
+     - met
+   * - bias_startup
+     - at most 5
+     - 0 us
+     - typ
+     - schematic
+     - met
+   * - bias_supply
+     - at most 10
+     - 1.8678 %
+     - slow_hot
+     - schematic
+     - met
+   * - noise
+     - at most 20
+     - 14.705 uV
+     - slow_hot
+     - extracted array, other blocks schematic
+     - met
+   * - function
+     - at most 0.5
+     - 0.034326 LSB
+     - fast_cold
+     - extracted array, other blocks schematic
+     - met
+   * - model_sndr
+     - at least 74
+     - 15.802 dB
+     - slow_cold
+     - model
+     - missed
+   * - model_agreement
+     - at most 2
+     - 0.96913 mV
+     - fast_cold
+     - model against the chain (extracted array)
+     - met
+   * - model_tone_mismatch
+     - at most -85
+     - -17.167 dBc
+     - slow_cold
+     - model
+     - missed (stretch)
+   * - logic_bench
+     - at most 0
+     - 0 count
+     - typ
+     - RTL in Icarus
+     - met
+   * - logic_reset
+     - at most 0
+     - 0 count
+     - typ
+     - RTL in Icarus
+     - met
+   * - logic_slack
+     - at least 0
+     - 0.1019 ns
+     - typ
+     - routed encoder
+     - met
+   * - logic_routed
+     - at most 0
+     - 0 count
+     - typ
+     - routed encoder
+     - met
+   * - modulator_sqnr
+     - at least 90
+     - 95.732 dB
+     - typ
+     - bench modulator
+     - met
+   * - stopped_clock
+     - at most 1
+     - 3.2e-06 LSB
+     - typ
+     - extracted array, other blocks schematic
+     - met
+   * - pulse_area
+     - at most 0.0001
+     - 0.0010733 FS
+     - slow_cold
+     - extracted array, other blocks schematic
+     - missed
+   * - area_harmonics
+     - at most -80
+     - -61.597 dBc
+     - slow_cold
+     - extracted array, other blocks schematic
+     - missed
+   * - output_headroom
+     - at least 50
+     - 63.598 mV
+     - slow_hot
+     - extracted array, other blocks schematic
+     - met
+   * - input_headroom
+     - at least 50
+     - 109.08 mV
+     - slow_cold
+     - extracted array, other blocks schematic
+     - met
+   * - filter_load_swing
+     - at least 50
+     - 63.598 mV
+     - slow_hot
+     - extracted array, other blocks schematic
+     - met
+   * - filter_distortion
+     - at most -80
+     - -89.64 dBc
+     - slow_hot
+     - schematic
+     - met
+   * - zero_phase_return
+     - at least 90
+     - 95.43 ns
+     - fast_cold
+     - extracted array, other blocks schematic
+     - met
+   * - zero_phase_closed
+     - at least 60
+     - 100.48 ns
+     - slow_hot
+     - extracted array, other blocks schematic
+     - met
+   * - rsil_noise
+     - at least 0.99, at most 1.01
+     - 1 ratio
+     - typ
+     - kit resistor
+     - met
+   * - rppd_noise
+     - at least 0.99, at most 1.01
+     - 1 ratio
+     - typ
+     - kit resistor
+     - met
+   * - residue_code0
+     - at most 0.3
+     - 0.26664 mV
+     - typ
+     - extracted array, other blocks schematic
+     - met
+   * - residue_plate
+     - at most 0.5
+     - 0.00045944 mV
+     - slow_hot
+     - extracted array, other blocks schematic
+     - met
+   * - sum_step_drive
+     - at most 70
+     - 94.677 mV
+     - slow_cold
+     - extracted array, other blocks schematic
+     - missed (stretch)
+   * - sum_step_return
+     - at most 70
+     - 76.137 mV
+     - slow_cold
+     - extracted array, other blocks schematic
+     - missed (stretch)
+
+The drawn array's own configuration gave an INL of 0.0053 LSB at worst (typ),
+zero DRC errors and an LVS match.
+
+The model rows of this run took the filter's transfer from a DC sweep, which
+at slow_cold does not show the capacitor-coupled output stage (design notes,
+section 8), so their slow_cold figures (15.8 dB and -17.2 dBc) are not the
+design's. Commit 1ab22cc takes the transfer from a 15.625 kHz sine instead. Its
+CI run was started and its figures are not in this datasheet.
+
+The power row counts the supply and the references of the analog blocks. The
+encoder runs in Icarus in that bench, so its power is not in the figure. The
+stock flow estimates it at 15 to 22.5 uW with its default switching activity.
+
+8. Crossings of corners
+=======================
+
+Each block's shortest bench was run outside CI (make crossings, commit cc62a92)
+at slow_cold and at three crossings that the sign-off corners leave out: fast
+transistors at 125 C and 1.08 V with bcs passives, slow transistors at 125 C
+and 1.08 V with bcs passives, and fast transistors at -40 C and 1.32 V with wcs
+passives. Two rows missed there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Crossing
+     - Limit
+   * - pm_charge_amp
+     - 49.4 deg
+     - ss, 125 C, 1.08 V, bcs passives
+     - at least 55 deg
+   * - residue_code0
+     - 0.480 mV
+     - ff, -40 C, 1.32 V, wcs passives
+     - at most 0.3 mV
+
+The benches changed after that run were not run at the crossings again.
+
+9. Planted faults
+=================
+
+Each planted fault is a patch that signoff applies to a copy of the project.
+All four were caught in the run of section 7.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - bias_startup_release
+     - a slip in samos_bias's start-up
+     - row bias_startup (bench startup)
+   * - dac_up_drive_phase
+     - every unit's up driver gated by DRV instead of DRVB, in the schematic
+       and the layout alike, so LVS matches
+     - row inl of the drawn array (extracted INL 1.59 to 4.37 LSB over the corners in the
+       run of section 7); in a signoff sim of a patched copy of commit
+       12ebb0b the model gave 19.2 dB at typ, where the unpatched design
+       gives 58.5 dB
+   * - dac_missing_tap_via
+     - one bottom-plate via left out of the layout
+     - LVS of the drawn array
+   * - rotator_swap_held
+     - the encoder's parity register held, so the sub-arrays never swap
+     - row logic_bench (bench rtl)
+
+10. Plots
+=========
+
+The plots in doc/plots are drawn by `make plots` from the spec folder of the run
+of section 7, and each names that run and its view.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plot
+     - Content
+   * - inl_corners.png
+     - static INL per code at every corner and in the 8 mismatch samples
+   * - pulse_area.png
+     - deviation of each code's pulse area from the straight line, both
+       parities, every corner
+   * - model_spectrum.png
+     - the model's OUT spectrum at slow_hot with its SNDR
+   * - noise_density.png
+     - noise density at OUT at every corner (.noise estimate)
+   * - tone_typ.png
+     - the tone record at OUT, typ
+   * - samos_dac_layout.png
+     - the drawn array and its drivers (layout/plot.py from the GDS)
+
+11. Open items
 ==============
 
-The figures of the sign-off run are in README.md, with the run that made them.
-The array is simulated from its extracted layout (capacitance only) and every
-other block from its schematic; the noise is a .noise estimate of the static
-zero phase. The drawn array is shown in plots/samos_dac_layout.png, which
-layout/plot.py draws from the GDS that layout/samos_dac.py writes.
-
-7. Open items
-=============
-
-signoff/pending lists each row that is not met and each part that is not built
-yet: the pulse-area row and its harmonics, the SUM steps of the edge bench
-(stretch rows), the rows missed at the crossings of corners outside the sign-off
-set (the charge amplifier's zero-phase margin and the code-0 residue), the
-real-number model and its rows, the encoder's self-checking bench and its flow,
-the planted faults of the model and the logic, and the tone record at the
-corners other than typ, which has not been run.
+signoff/pending lists each row that is not met, with its figure: the model's
+SNDR, the pulse-area row and its harmonics, the stretch rows of the SUM steps
+and of sub-array mismatch, the two rows missed at the crossings, and the tone
+record at the corners other than typ, which has not been run.

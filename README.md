@@ -13,35 +13,35 @@ Samos is a 4-bit oversampled capacitive DAC for a headset audio output, built at
 
 ## Results
 
-The figures below are those of the CI run on commit ad5f5ee, 2026-12-24 (`.ci/run` on a clean clone with an empty HOME, 8 cores, 23.8 minutes): signoff's verdict was SIGNOFF OPEN for samos (23 of 31 items passed, the planted start-up fault caught) and SIGNOFF PASS for samos_dac (zero DRC errors, an LVS match, the planted layout fault caught). The tables are signoff's own, copied from build/signoff/samos/spec/table.md and build/signoff/samos_dac/spec/table.md of that run. In every samos row that simulates the array, samos_dac is its extracted layout (Magic, capacitance only, each transistor's fingers merged into one device); the other blocks are schematic, and signoff's label 'on the schematic' says only that. The tone, power and stopped-clock rows ran at the typical corner alone, as the specification allows. Every row that misses, and every part not built yet, is listed with its reason in signoff/pending; the stretch rows gate nothing.
+The figures below are those of the CI run on commit 352a9ff, 2026-12-24 (`.ci/run` on a clean clone with an empty HOME, 8 cores): it passed (rc 0) but took 43.2 minutes, over the 30-minute aim. signoff's verdict was SIGNOFF OPEN for samos (28 of 31 items passed, the planted start-up and encoder faults caught) and SIGNOFF PASS for samos_dac (zero DRC errors, an LVS match, the planted layout fault and the planted driver fault caught). The tables are signoff's own, copied from build/signoff/samos/spec/table.md and build/signoff/samos_dac/spec/table.md of that run. In every samos row that simulates the array, samos_dac is its extracted layout (Magic, capacitance only, each transistor's fingers merged into one device); the other blocks are schematic, and signoff's label 'on the schematic' says only that. The model rows come from the real-number model with parameters simulated from the same views; their slow_cold figures in this run came from the filter's DC transfer, which commit 1ab22cc replaced (doc/design_notes.rst, section 8), and that commit's CI figures are not in this table. The tone, power and stopped-clock rows ran at the typical corner alone, as the specification allows. Every row that misses is listed with its reason in signoff/pending; the stretch rows gate nothing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Whole circuit: filter-output tone amplitude against its design value | at least -0.5, at most 0.5 | 0.0050909 | dB | typ | 0.0050909 | 0.0050909 | met on the schematic |
 | Supply power at 2 MHz with a full-scale tone, from the supply and the references | at most 650 | 557.32 | uW | typ | 557.32 | 557.32 | met on the schematic |
-| Static INL over the 16 codes at the held charge-amplifier output, endpoint fit | at most 0.25 | 0.0046426 | LSB | fast_cold | 0.0035732 | 0.0046426 | met on the schematic |
-| Static INL with device mismatch, 8 fixed-seed samples at the typical corner | at most 0.25 | 0.0084362 | LSB | typ sample 8 | 0.0040771 | 0.0084362 | met on the schematic |
+| Static INL over the 16 codes at the held charge-amplifier output, endpoint fit | at most 0.25 | 0.0052713 | LSB | typ | 0.0042261 | 0.0052713 | met on the schematic |
+| Static INL with device mismatch, 8 fixed-seed samples at the typical corner | at most 0.25 | 0.0080751 | LSB | typ sample 7 | 0.0042271 | 0.0080751 | met on the schematic |
 | Charge amplifier settles within 0.1 % of a full-scale step, worse of both step directions | at most 250 | 213.62 | ns | slow_cold | 146.29 | 213.62 | met on the schematic |
 | Charge amplifier phase margin with its real load, worse of the reset and drive phases | at least 55 | 58.616 | deg | slow_cold | 58.616 | 65.898 | met on the schematic |
 | Filter amplifier phase margin in its multiple-feedback loop with the rated output load | at least 55 | 63.835 | deg | fast_cold | 63.835 | 65.993 | met on the schematic |
 | Bias current reaches 95 % of its final value after a 10 us supply ramp ends | at most 5 | 0 | us | typ | 0 | 0 | met on the schematic |
 | Bias current change across 1.08 to 1.32 V at the corner's process and temperature | at most 10 | 1.8678 | % | slow_hot | 1.1062 | 1.8678 | met on the schematic |
 | Output noise of the amplifiers and filter, flicker included, 20 Hz to 20 kHz (.noise estimate) | at most 20 | 14.705 | uV | slow_hot | 9.0023 | 14.705 | met on the schematic |
-| Whole circuit with the rotation encoder: every code on both parities lands within 0.5 LSB | at most 0.5 | 0.033405 | LSB | fast_cold | 0.005813 | 0.033405 | met on the schematic |
-| Model SNDR in 20 Hz to 20 kHz, -1 dBFS tone at 33/65536 of fs, kit mismatch and kT/C noise | at least 74 |  | dB |  |  |  | not measured |
-| Model against transistors, worst held level over the 16 codes | at most 2 |  | mV |  |  |  | not measured |
-| Largest in-band tone with 1 % mismatch between the sub-arrays (model) | at most -85 |  | dBc |  |  |  | not measured (stretch) |
-| Self-checking bench of the rotation encoder around the model | at most 0 |  | count |  |  |  | not measured |
-| Outputs unknown after reset in the Icarus reset test | at most 0 |  | count |  |  |  | not measured |
-| Worst setup or hold slack of the routed encoder at the slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Routing violations of the encoder after the stock flow | at most 0 |  | count |  |  |  | not measured |
+| Whole circuit with the rotation encoder: every code on both parities lands within 0.5 LSB | at most 0.5 | 0.034326 | LSB | fast_cold | 0.0064121 | 0.034326 | met on the schematic |
+| Model SNDR in 20 Hz to 20 kHz, -1 dBFS tone at 33/65536 of fs, kit mismatch and kT/C noise | at least 74 | 15.802 | dB | slow_cold | 15.802 | 62.869 | missed on the schematic |
+| Model against transistors, worst held level over the 16 codes | at most 2 | 0.96913 | mV | fast_cold | 0.16983 | 0.96913 | met on the schematic |
+| Largest in-band tone with 1 % mismatch between the sub-arrays (model) | at most -85 | -17.167 | dBc | slow_cold | -64.983 | -17.167 | missed on the schematic (stretch) |
+| Self-checking bench of the rotation encoder around the model | at most 0 | 0 | count | typ | 0 | 0 | met |
+| Outputs unknown after reset in the Icarus reset test | at most 0 | 0 | count | typ | 0 | 0 | met |
+| Worst setup or hold slack of the routed encoder at the slow and fast corners, 5 % derate | at least 0 | 0.1019 | ns | typ | 0.1019 | 0.1019 | met |
+| Routing violations of the encoder after the stock flow | at most 0 | 0 | count | typ | 0 | 0 | met |
 | Bare bench modulator, -1 dBFS tone at 33/65536 of fs centred on code -0.5, SQNR in 20 Hz to 20 kHz | at least 90 | 95.732 | dB | typ | 95.732 | 95.732 | met |
 | OUT against its rest level over the last 10 us of 50 us after CLK stops low after code -8 | at most 1 | 3.2e-06 | LSB | typ | 3.2e-06 | 3.2e-06 | met on the schematic |
-| Worst deviation of the HELD - VCM pulse area from a straight line over 16 codes and both parities | at most 0.0001 | 0.0010673 | FS | slow_cold | 0.00030264 | 0.0010673 | missed on the schematic |
-| Larger of the second and third harmonics that the per-code pulse areas give the bench modulator's -1 dBFS tone | at most -80 | -61.61 | dBc | slow_cold | -69.646 | -61.61 | missed on the schematic |
-| Least VDS - VDSAT of the charge-amplifier and filter output devices with codes +7 and -8 held | at least 50 | 63.877 | mV | slow_hot | 63.877 | 137.5 | met on the schematic |
+| Worst deviation of the HELD - VCM pulse area from a straight line over 16 codes and both parities | at most 0.0001 | 0.0010733 | FS | slow_cold | 0.00034059 | 0.0010733 | missed on the schematic |
+| Larger of the second and third harmonics that the per-code pulse areas give the bench modulator's -1 dBFS tone | at most -80 | -61.597 | dBc | slow_cold | -69.752 | -61.597 | missed on the schematic |
+| Least VDS - VDSAT of the charge-amplifier and filter output devices with codes +7 and -8 held | at least 50 | 63.598 | mV | slow_hot | 63.598 | 137.5 | met on the schematic |
 | Least VDS - VDSAT of the input-pair tail devices of both amplifiers with codes +7 and -8 held | at least 50 | 109.08 | mV | slow_cold | 109.08 | 386 | met on the schematic |
-| Least VDS - VDSAT of the filter output devices at the OUT extremes of codes +7 and -8 into the rated load | at least 50 | 63.877 | mV | slow_hot | 63.877 | 182.44 | met on the schematic |
+| Least VDS - VDSAT of the filter output devices at the OUT extremes of codes +7 and -8 into the rated load | at least 50 | 63.598 | mV | slow_hot | 63.598 | 182.44 | met on the schematic |
 | Larger of the second and third harmonics at OUT, -1 dBFS at 15.625 kHz into the rated load | at most -80 | -89.64 | dBc | slow_hot | -95.914 | -89.64 | met on the schematic |
 | Return phase from the mid gates closing to the reset closing, shortest over the step record | at least 90 | 95.43 | ns | fast_cold | 95.43 | 141.99 | met on the schematic |
 | Time the reset stays closed before CLK rises, shortest over the step record | at least 60 | 100.48 | ns | slow_hot | 100.48 | 150.31 | met on the schematic |
@@ -56,7 +56,7 @@ The drawn array, simulated from its extracted layout with the other blocks as sc
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Static INL over the 16 codes at the held charge-amplifier output, with the extracted array and drivers | at most 0.25 | 0.0046426 | LSB | fast_cold | 0.0035732 | 0.0046426 | met |
+| Static INL over the 16 codes at the held charge-amplifier output, with the extracted array and drivers | at most 0.25 | 0.0052713 | LSB | typ | 0.0042261 | 0.0052713 | met |
 
 The datasheet is doc/datasheet.rst, the review of the plan doc/design_review.rst, and the design failures met so far doc/design_notes.rst.
 

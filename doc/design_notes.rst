@@ -546,6 +546,12 @@ and the two new planted faults, took 46.3 minutes and failed.
        0.0053 LSB and the function bench's level error from 0.0174 to
        0.0181 LSB.
 
+The eighth CI run, on commit 352a9ff with these changes, passed (rc 0) in
+43.2 minutes, still over the aim. The tone record took 2370 s and an inl run
+about 500 s for 9.35 us, against 226 s for 12 us alone on the same machine, so
+the whole-circuit runs are bound by the machine's throughput under load, and
+the aim stays open in signoff/pending.
+
 8. Real-number model
 ====================
 

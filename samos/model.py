@@ -363,44 +363,29 @@ RECORD = ["clk", "held", "vcm", "odd"] + [f"applied{bit}" for bit in range(4)] +
 
 
 def chain_record(place):
-    """Transient of the whole chain applying every code once, as the inl bench does."""
-    rig = ROOT / "bench" / "samos_rig.spice"
+    """Transient of the whole chain applying every code once: the inl bench's own deck.
+
+    A command bench gets no $ROOT from signoff, so the deck's text is read and given
+    the project's root here; the record and its saved vectors stay in one place.
+    """
     image = ROOT / "build" / "cosim" / "once.vvp"
     if not image.is_file():
         raise ModelError(f"{image} is missing (make build)")
+    text = (ROOT / "bench" / "inl.sp").read_text().replace("$ROOT", str(ROOT))
+    loaded = f'sim_args=["{image}"]'
+    if loaded not in text:
+        raise ModelError(f"bench/inl.sp does not load {image}")
 
     # Icarus runs the image in-process, and runs started together from one image
     # path came up with no ports, so each run loads its own copy.
     local = place["folder"] / f"cosim{os.getpid()}.vvp"
     shutil.copyfile(image, local)
-    deck = preamble("whole chain applying every code once", place) + f""".include {rig}
-.model cosim d_cosim simulation="ivlng" sim_args=["./{local.name}"]
-.param clock_start=0.3u clock_pulses=0
-.param finish={{clock_start + 18*500n + 50n}}
-.tran 10n {{finish}} 0 {{max_step}}
-.control
-save v(clk) v(xsamos.held) v(vcm) v(odd) v(applied0) v(applied1) v(applied2) v(applied3) v(xsamos.ph_zero)
-set xtrtol=7
-run
-let clk = v(clk)
-let held = v(xsamos.held)
-let vcm = v(vcm)
-let odd = v(odd)
-let applied0 = v(applied0)
-let applied1 = v(applied1)
-let applied2 = v(applied2)
-let applied3 = v(applied3)
-let ph_zero = v(xsamos.ph_zero)
-set wr_singlescale
-set wr_vecnames
-wrdata chain.txt clk held vcm odd applied0 applied1 applied2 applied3 ph_zero
-.endc
-.end
-"""
+    deck = (f"* whole chain applying every code once\n.include {place['header']}\n"
+            f".include {place['netlist']}\n" + text.replace(loaded, f'sim_args=["./{local.name}"]'))
     log = simulate(deck, place["folder"], "chain")
     if "mismatched XSPICE/co-simulator" in log:
         raise ModelError("chain: the encoder image came up with the wrong ports")
-    table = waveform.read(place["folder"] / "chain.txt", RECORD)
+    table = waveform.read(place["folder"] / "levels.txt", RECORD)
     return table, levels.conversions(table, place["vdd"])
 
 

@@ -93,16 +93,15 @@ pytest:
 
 check: build smoke pytest
 
-# The drawn array's configuration runs beside the long one, and its log follows.
-# The two share the machine's cores without oversubscribing them, since a
-# whole-circuit record slows by half or more when two runs share one core:
-# SAMOS_CORES runs for the long configuration, the rest for the array's.
+# The drawn array's configuration runs beside the long one on a core of its
+# own, and its log follows. Its eight inl records take about as long as the
+# tone record, and a whole-circuit record slows by half or more when two runs
+# share a core, so the two never ask for more runs than the machine has cores.
 CORES       := $(shell nproc)
-ARRAY_CORES := $(if $(filter 1 2 3 4,$(CORES)),1,2)
-SAMOS_CORES := $(shell echo $$(( $(CORES) > $(ARRAY_CORES) ? $(CORES) - $(ARRAY_CORES) : 1 )))
+SAMOS_CORES := $(shell echo $$(( $(CORES) > 1 ? $(CORES) - 1 : 1 )))
 
 signoff: build extracted
-	signoff run signoff/samos_dac.toml -j $(ARRAY_CORES) > build/samos_dac.signoff.log 2>&1 & array=$$!; \
+	signoff run signoff/samos_dac.toml -j 1 > build/samos_dac.signoff.log 2>&1 & array=$$!; \
 	signoff run $(CONFIG) -j $(SAMOS_CORES); status=$$?; \
 	wait $$array; array_status=$$?; \
 	echo; cat build/samos_dac.signoff.log; \

@@ -484,9 +484,9 @@ All four were caught in the run of section 7.
      - every unit's up driver gated by DRV instead of DRVB, in the schematic
        and the layout alike, so LVS matches
      - row inl of the drawn array (extracted INL 1.59 to 4.37 LSB over the corners in the
-       run of section 7); in a signoff sim of a patched copy of commit
-       12ebb0b the model gave 19.2 dB at typ, where the unpatched design
-       gives 58.5 dB
+       run of section 7); in a signoff sim of the model bench on a patched
+       copy of commit 8ead117 the model gave 19.2 dB at typ, where the
+       unpatched design gives 63.2 dB
    * - dac_missing_tap_via
      - one bottom-plate via left out of the layout
      - LVS of the drawn array

@@ -643,21 +643,77 @@ The following failures were met while the model was built.
      - The charge amplifier is attached as a follower, as in the filterhd
        bench.
 
-The model misses its SNDR row, and two terms each take it under 74 dB at
-slow_hot (signoff sim on commit 12ebb0b, extracted array, with the filter's DC
-transfer that the next commit replaced):
+The model misses its SNDR row, and two terms each take it under 74 dB. At
+typ (signoff sim of the model bench on commit 8ead117, extracted array, 63.2
+dB) the model was run again from the same parameters with one term removed at
+a time:
 
-- The reset's noise sample is 258 uV rms against 47 uV for kT/CF alone. The
-  charge amplifier's wideband noise in the zero phase, multiplied by Csum / CF
-  (7.2 pF over 2.47 pF), dominates. Held for 397 ns of the 500 ns period, its
-  in-band share alone limits the SNDR to about 69 dB. The plan's budget line
-  (21 uV in band) took 2kT/Cc with Cc of 8 pF for the op-amp's part, which
-  with kT/CF gives 118 uV a sample, less than half of the simulated figure.
-- The pulse-area bow of the pulse_area row (section 5) gives a second harmonic
-  of -68.8 dBc in the model's areas.
+.. list-table::
+   :header-rows: 1
 
-Neither term was attempted in this design stop, and the row stands in
-signoff/pending with its figure. The stretch row of 1 % sub-array mismatch
+   * - Parameters
+     - SNDR (dB)
+     - Largest tone (dBc)
+   * - as simulated
+     - 63.2
+     - -65.5
+   * - no reset noise
+     - 64.9
+     - -65.3
+   * - every code with the mean pulse width
+     - 67.8
+     - -88.3
+   * - both
+     - 95.0
+     - -108.1
+
+The pulse-area bow of the pulse_area row (section 5) alone holds the model
+at 64.9 dB, and that row stays missed after its three recorded attempts. The
+reset's noise sample alone holds it at 67.8 dB. It is 297 uV rms against 43 uV
+for kT/CF, and it reaches 74.9 dB only at 130 uV or less.
+
+The noise sample is the charge amplifier's own noise in the zero phase,
+multiplied by Csum / CF, 3.0 (Csum 6.76 pF with the input pair's 2.2 pF of
+gate, CF 2.25 pF). Its density at the probe is flat at 23 nV/rtHz from 1 MHz (7.7
+nV/rtHz at the input, about 3.2 times the pair's own noise power, from the
+folding sinks, the mirror and the cascodes) and peaks at 33 nV/rtHz near 50
+MHz, where the booster loops resonate. 87 % of it lies under 100 MHz. The
+plan's budget line took 2kT/Cc with Cc of 8 pF for the op-amp, which with kT/CF
+gives 118 uV a sample, 40 % of the simulated figure. Three changes were tried
+on the zero-phase noise deck of the model bench at typ (scratch copies of the
+schematic, never committed):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Noise sample (uV)
+     - Model SNDR, noise alone (dB)
+     - Cost
+   * - Cc from 8 to 12 pF
+     - 258
+     - 69.0
+     - a code-0 residue of 1.6 mV at slow_cold (section 3)
+   * - reset switch at a quarter of its width
+     - 205
+     - 71.0
+     - zero-phase margin from 65.9 to 55.8 deg at typ (signoff sim of stab),
+       the code-0 residue from 0.267 to 0.280 mV against 0.3
+   * - first stage at 1.5 times its current (tail 120 uA, sinks 90 uA),
+       within the power row
+     - 322
+     - 67.1
+     - none measured, since it was worse. The floor fell to 19.7 nV/rtHz, but
+       the loop's bandwidth and its 50 MHz peak rose with the pair's gm.
+
+The sample follows n kT / Cc of the zero-phase loop, so more current alone
+does not lower it. Both terms need a new charge amplifier: a first stage
+whose sinks and mirror add little to the pair's noise and a larger Cc with
+the gm to keep the zero phase's settling, within the power row's 93 uW of
+margin, and the pulse-area bow of section 5 removed. The row stands in
+signoff/pending with its figure.
+
+The stretch row of 1 % sub-array mismatch
 reports the largest in-band tone of the whole model, which is the second
 harmonic above. The tone that the 1 % itself adds is printed beside it
 (tone_mismatch_added_dbc, -96.7 dBc at slow_hot). It is the swap that keeps it

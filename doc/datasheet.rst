@@ -201,8 +201,8 @@ has 470 cells on 7385 um2.
 7. Results
 ==========
 
-The figures below are those of the CI run on commit 352a9ff (`.ci/run` on a
-clean clone with an empty HOME, 8 cores, 43.2 minutes), copied from
+The figures below are those of the CI run on commit e170872 (`.ci/run` on a
+clean clone with an empty HOME, 8 cores, 39.4 minutes), copied from
 signoff's tables of that run. Each row gives its worst figure over the corners
 and mismatch samples that it runs at, and the view that was simulated. In the
 view "extracted array" the array and its drivers are the extracted layout
@@ -288,7 +288,7 @@ and the encoder's rows are logic with no analog corner.
      - met
    * - model_sndr
      - at least 74
-     - 15.802 dB
+     - 58.946 dB
      - slow_cold
      - model
      - missed
@@ -300,7 +300,7 @@ and the encoder's rows are logic with no analog corner.
      - met
    * - model_tone_mismatch
      - at most -85
-     - -17.167 dBc
+     - -61.882 dBc
      - slow_cold
      - model
      - missed (stretch)
@@ -428,11 +428,27 @@ and the encoder's rows are logic with no analog corner.
 The drawn array's own configuration gave an INL of 0.0053 LSB at worst (typ),
 zero DRC errors and an LVS match.
 
-The model rows of this run took the filter's transfer from a DC sweep, which
-at slow_cold does not show the capacitor-coupled output stage (design notes,
-section 8), so their slow_cold figures (15.8 dB and -17.2 dBc) are not the
-design's. Commit 1ab22cc takes the transfer from a 15.625 kHz sine instead. Its
-CI run was started and its figures are not in this datasheet.
+The tone record at the other three corners ran outside CI (make tone-corners
+on commit 7b961c1, whose circuit and tone bench are those of the run above,
+extracted array and schematic blocks). Both of its rows held there:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tone amplitude error (dB)
+     - Power (uW)
+   * - slow_hot
+     - -0.104
+     - 622.2
+   * - slow_cold
+     - -0.069
+     - 336.5
+   * - fast_cold
+     - +0.094
+     - 550.8
+
+The power row binds at typ alone.
 
 The power row counts the supply and the references of the analog blocks. The
 encoder runs in Icarus in that bench, so its power is not in the figure. The
@@ -524,5 +540,4 @@ of section 7, and each names that run and its view.
 
 signoff/pending lists each row that is not met, with its figure: the model's
 SNDR, the pulse-area row and its harmonics, the stretch rows of the SUM steps
-and of sub-array mismatch, the two rows missed at the crossings, and the tone
-record at the corners other than typ, which has not been run.
+and of sub-array mismatch, and the two rows missed at the crossings.

@@ -552,6 +552,30 @@ about 500 s for 9.35 us, against 226 s for 12 us alone on the same machine, so
 the whole-circuit runs are bound by the machine's throughput under load, and
 the aim stays open in signoff/pending.
 
+In the CI run on commit e170872, the two configurations no longer ask for more
+runs than the machine has cores: samos_dac runs on one core and samos on the
+other seven (the Makefile's signoff target). It passed (rc 0) in 39.4 minutes.
+The tone record took 1783 s, an inl record 220 to 260 s, a function record 410
+to 480 s and the stab bench 735 s at slow_cold, where one state's operating
+point needs the second round of 100 gmin steps. The runs took about 16,400 s of
+one core in all (14,460 s for samos, and samos_dac's core was busy for 1,990
+s), so the eight cores could not end them in less than 34 minutes. signoff
+starts the runs in the order of the rows, the specification's first, so the
+project's stopped-clock and headroom records began 26 to 28 minutes in, and at
+most five cores were busy over the last 8 minutes.
+
+A longest step of 4 ns instead of 2 ns was tried on a scratch copy (signoff sim
+of the tone bench at typ, of inl at the four corners with the mismatch samples
+at typ and slow_hot, of full at slow_cold and of headroom at slow_cold and
+fast_cold). The code records ran about a fifth faster and their figures moved
+within the simulation's own scatter (INL 0.00527 to 0.00535 LSB at typ, 0.0051
+to 0.0039 LSB at slow_cold, pulse area 1.073e-3 to 1.100e-3 at slow_cold). The
+tone record took 1831 s with fewer runs beside it, no less than the 1783 s of
+the CI run, because 56 % of the 73,842 steps of its 2 ns record are shorter
+than the limit, in the edge windows where the breakpoints set them. The step
+limit stays at 2 ns, the setting under which every record of the sign-off has
+run to the end (section 2), and the aim stays open in signoff/pending.
+
 8. Real-number model
 ====================
 

@@ -13,7 +13,7 @@ Samos is a 4-bit oversampled capacitive DAC for a headset audio output, built at
 
 ## Results
 
-The figures below are those of the CI run on commit 352a9ff, 2026-12-24 (`.ci/run` on a clean clone with an empty HOME, 8 cores): it passed (rc 0) but took 43.2 minutes, over the 30-minute aim. signoff's verdict was SIGNOFF OPEN for samos (28 of 31 items passed, the planted start-up and encoder faults caught) and SIGNOFF PASS for samos_dac (zero DRC errors, an LVS match, the planted layout fault and the planted driver fault caught). The tables are signoff's own, copied from build/signoff/samos/spec/table.md and build/signoff/samos_dac/spec/table.md of that run. In every samos row that simulates the array, samos_dac is its extracted layout (Magic, capacitance only, each transistor's fingers merged into one device); the other blocks are schematic, and signoff's label 'on the schematic' says only that. The model rows come from the real-number model with parameters simulated from the same views; their slow_cold figures in this run came from the filter's DC transfer, which commit 1ab22cc replaced (doc/design_notes.rst, section 8), and that commit's CI figures are not in this table. The tone, power and stopped-clock rows ran at the typical corner alone, as the specification allows. Every row that misses is listed with its reason in signoff/pending; the stretch rows gate nothing.
+The figures below are those of the CI run on commit e170872, 2026-12-24 (`.ci/run` on a clean clone with an empty HOME, 8 cores): it passed (rc 0) but took 39.4 minutes, over the 30-minute aim. signoff's verdict was SIGNOFF OPEN for samos (28 of 31 items passed, the planted start-up and encoder faults caught) and SIGNOFF PASS for samos_dac (zero DRC errors, an LVS match, the planted layout fault and the planted driver fault caught). The tables are signoff's own, copied from build/signoff/samos/spec/table.md and build/signoff/samos_dac/spec/table.md of that run. In every samos row that simulates the array, samos_dac is its extracted layout (Magic, capacitance only, each transistor's fingers merged into one device); the other blocks are schematic, and signoff's label 'on the schematic' says only that. The model rows come from the real-number model with parameters simulated from the same views at the same corner. The tone, power and stopped-clock rows ran at the typical corner alone, as the specification allows. Every row that misses is listed with its reason in signoff/pending; the stretch rows gate nothing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -28,9 +28,9 @@ The figures below are those of the CI run on commit 352a9ff, 2026-12-24 (`.ci/ru
 | Bias current change across 1.08 to 1.32 V at the corner's process and temperature | at most 10 | 1.8678 | % | slow_hot | 1.1062 | 1.8678 | met on the schematic |
 | Output noise of the amplifiers and filter, flicker included, 20 Hz to 20 kHz (.noise estimate) | at most 20 | 14.705 | uV | slow_hot | 9.0023 | 14.705 | met on the schematic |
 | Whole circuit with the rotation encoder: every code on both parities lands within 0.5 LSB | at most 0.5 | 0.034326 | LSB | fast_cold | 0.0064121 | 0.034326 | met on the schematic |
-| Model SNDR in 20 Hz to 20 kHz, -1 dBFS tone at 33/65536 of fs, kit mismatch and kT/C noise | at least 74 | 15.802 | dB | slow_cold | 15.802 | 62.869 | missed on the schematic |
+| Model SNDR in 20 Hz to 20 kHz, -1 dBFS tone at 33/65536 of fs, kit mismatch and kT/C noise | at least 74 | 58.946 | dB | slow_cold | 58.946 | 65.867 | missed on the schematic |
 | Model against transistors, worst held level over the 16 codes | at most 2 | 0.96913 | mV | fast_cold | 0.16983 | 0.96913 | met on the schematic |
-| Largest in-band tone with 1 % mismatch between the sub-arrays (model) | at most -85 | -17.167 | dBc | slow_cold | -64.983 | -17.167 | missed on the schematic (stretch) |
+| Largest in-band tone with 1 % mismatch between the sub-arrays (model) | at most -85 | -61.882 | dBc | slow_cold | -71.272 | -61.882 | missed on the schematic (stretch) |
 | Self-checking bench of the rotation encoder around the model | at most 0 | 0 | count | typ | 0 | 0 | met |
 | Outputs unknown after reset in the Icarus reset test | at most 0 | 0 | count | typ | 0 | 0 | met |
 | Worst setup or hold slack of the routed encoder at the slow and fast corners, 5 % derate | at least 0 | 0.1019 | ns | typ | 0.1019 | 0.1019 | met |
@@ -66,7 +66,7 @@ The datasheet is doc/datasheet.rst, the review of the plan doc/design_review.rst
 
 `make sim` runs the whole circuit at the typical corner: the tone bench, with the encoder in Icarus through d_cosim, the modulator of the testbench, the extracted array and every other analog block as transistors.
 
-`make test` is what CI runs (through .ci/run): it builds the encoder and model images and the extracted array, runs the encoder's smoke test and the measurement tests, then `signoff run` whole on signoff/samos.toml and signoff/samos_dac.toml side by side, and prints signoff/pending.
+`make test` is what CI runs (through .ci/run): it builds the encoder and model images and the extracted array, runs the encoder's smoke test and the measurement tests, then `signoff run` whole on signoff/samos.toml and signoff/samos_dac.toml side by side (the array's on one core, the other on the rest), and prints signoff/pending.
 
 `make rtl` runs the encoder's self-checking testbench inside the real-number model and its reset test in Icarus. `flow/run` takes the encoder through the kit's stock OpenROAD flow on one thread into build/flow and prints its worst slack and routing violations. `python3 -m samos.model model` and `python3 -m samos.model agree` are the model's two benches; signoff runs them at each corner, and they simulate the blocks there before they run model/samos_model.sv.
 

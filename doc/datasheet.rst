@@ -457,11 +457,13 @@ stock flow estimates it at 15 to 22.5 uW with its default switching activity.
 8. Crossings of corners
 =======================
 
-Each block's shortest bench was run outside CI (make crossings, commit cc62a92)
-at slow_cold and at three crossings that the sign-off corners leave out: fast
-transistors at 125 C and 1.08 V with bcs passives, slow transistors at 125 C
-and 1.08 V with bcs passives, and fast transistors at -40 C and 1.32 V with wcs
-passives. Two rows missed there.
+Each block's shortest bench was run outside CI (make crossings on commit
+1383fac, whose circuit is that of the CI run of section 7) at slow_cold and at
+three crossings that the sign-off corners leave out: fast transistors at 125 C
+and 1.08 V with bcs passives, slow transistors at 125 C and 1.08 V with bcs
+passives, and fast transistors at -40 C and 1.32 V with wcs passives. Two rows
+missed there, with the same figures as in the first crossing run on commit
+cc62a92.
 
 .. list-table::
    :header-rows: 1
@@ -479,7 +481,9 @@ passives. Two rows missed there.
      - ff, -40 C, 1.32 V, wcs passives
      - at most 0.3 mV
 
-The benches changed after that run were not run at the crossings again.
+Of the stretch rows, the SUM step at the drive edge was 76.1 to 94.7 mV over
+these corners (94.7 mV at slow_cold) and the step at the return edge 62.3 to
+76.5 mV (76.5 mV with fast transistors at -40 C and 1.32 V).
 
 9. Planted faults
 =================

@@ -95,8 +95,8 @@ check: build smoke pytest
 
 # The drawn array's configuration runs beside the long one on a core of its
 # own, and its log follows. Its eight inl records take about as long as the
-# tone record, and a whole-circuit record slows by half or more when two runs
-# share a core, so the two never ask for more runs than the machine has cores.
+# tone record. A whole-circuit record slows by half or more when two runs share
+# a core, so together they ask for no more cores than the machine has.
 CORES       := $(shell nproc)
 SAMOS_CORES := $(shell echo $$(( $(CORES) > 1 ? $(CORES) - 1 : 1 )))
 

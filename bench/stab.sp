@@ -8,7 +8,7 @@
 * path in the drive phase, so an inductor holds it at DC only, with HELD offset
 * to the drive level of the code; at 10 kHz it is 60 GOhm, far above CF.
 .subckt stab_array VDD VSS VREFP VREFM VREFN CLK HIA LOB SN HELD IBIAS_CA IBIAS_FILTER
-xdac VDD VSS VREFP VREFM VREFN SEL SELB DRV DRVB
+xdac VDD VSS VREFP VREFM VREFN SEL SEL SEL SEL DRV DRV DRV DRV DRVB DRVB DRVB DRVB
 + HIA HIA HIA HIA HIA HIA HIA VSS VSS VSS VSS VSS VSS VSS VSS VSS
 + VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
 + VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS

@@ -4,18 +4,28 @@
 * ------------------------------------------------------------------------------
 * Unit driver
 * ------------------------------------------------------------------------------
-* Each path is a series pair, one device gated by the unit's code bit and one by
-* the global line, so the unit needs no gates of its own. HI drives the bottom
-* plate to VREFP and LO to VREFN while DRV is high. The wide mid gate returns
-* every plate to VREFM while SEL is low, and the small series pairs hold an
-* unselected plate there during the drive. SEL spans DRV by 3 ns on both edges.
-.subckt samos_dac_unit HI LO SEL SELB DRV DRVB BP VREFP VREFM VREFN VDD VSS
+* Each drive path is a series pair, one device gated by the unit's code bit
+* and one by its group's global line, so the global edges set every drive
+* edge. HI drives the bottom plate to VREFP and LO to VREFN while DRV is high.
+* The mid gate returns the plate to VREFM while SEL is low. A gate of the
+* unit's own opens it only while SEL is high and the unit is selected, so an
+* idle unit stays on VREFM through its mid gate for the whole conversion.
+* SEL spans DRV by 3 ns on both edges.
+.subckt samos_dac_unit HI LO SEL DRV DRVB BP VREFP VREFM VREFN VDD VSS
 
-* code bit complements
+* code bit complement
 xhibn hib HI VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xhibp hib HI VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xlobn lob LO VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xlobp lob LO VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* mid gate control, mgn = not (SEL and (HI or LO)), mgp its complement
+xogs  mgn  SEL  ogm   VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ series pull-down sets the opening edge
+xogh  ogm  HI   VSS   VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xogl  ogm  LO   VSS   VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xops  mgn  SEL  VDD   VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ sets the return edge alone
+xoph  mgn  HI   opm   VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ static hold of an idle unit
+xopl  opm  LO   VDD   VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmgn  mgp  mgn  VSS   VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmgp  mgp  mgn  VDD   VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * drive to VREFP and VREFN
 * The globally gated devices sit on the reference side, so that their gate
@@ -26,60 +36,54 @@ xdnl  BP   LO   dnm   VSS sg13_lv_nmos w=8u ng=2 l=0.13u as=2.72p ad=1.52p ps=17
 xdnd  dnm  DRV  VREFN VSS sg13_lv_nmos w=8u ng=2 l=0.13u as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * return to VREFM
-xmidn BP   SELB VREFM VSS sg13_lv_nmos w=48u ng=8 l=0.13u as=10.92p ad=9.12p ps=63.64u pd=51.04u  $ 640 Ohm at slow_cold, VGS only 0.58 V there
-xmidp BP   SEL  VREFM VDD sg13_lv_pmos w=8u ng=2 l=0.13u as=2.72p ad=1.52p ps=17.36u pd=8.76u     $ helps at typ and fast, nearly off at slow_cold
-xmidd BP   SEL  BP    VSS sg13_lv_nmos w=16u ng=4 l=0.13u as=4.24p ad=3.04p ps=26.12u pd=17.52u  $ dummy sized at typ to take back the mid NMOS charge from a floating plate
-
-* hold of an unselected unit
-xhn1  BP   hib  hnm   VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ only holds a plate that does not move
-xhn2  hnm  lob  VREFM VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xhp1  BP   HI   hpm   VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xhp2  hpm  LO   VREFM VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmidn BP   mgn  VREFM VSS sg13_lv_nmos w=48u ng=8 l=0.13u as=10.92p ad=9.12p ps=63.64u pd=51.04u  $ 640 Ohm at slow_cold, VGS only 0.58 V there
+xmidp BP   mgp  VREFM VDD sg13_lv_pmos w=8u ng=2 l=0.13u as=2.72p ad=1.52p ps=17.36u pd=8.76u     $ helps at typ and fast, nearly off at slow_cold
+xmidd BP   mgp  BP    VSS sg13_lv_nmos w=16u ng=4 l=0.13u as=4.24p ad=3.04p ps=26.12u pd=17.52u  $ dummy sized at typ to take back the mid NMOS charge from a floating plate
 .ends samos_dac_unit
 
 * ------------------------------------------------------------------------------
 * Array
 * ------------------------------------------------------------------------------
-.subckt samos_dac VDD VSS VREFP VREFM VREFN SEL SELB DRV DRVB
+.subckt samos_dac VDD VSS VREFP VREFM VREFN SEL0 SEL1 SEL2 SEL3 DRV0 DRV1 DRV2 DRV3 DRVB0 DRVB1 DRVB2 DRVB3
 + HI_A0 HI_A1 HI_A2 HI_A3 HI_A4 HI_A5 HI_A6 HI_A7 HI_A8 HI_A9 HI_A10 HI_A11 HI_A12 HI_A13 HI_A14 HI_A15
 + LO_A0 LO_A1 LO_A2 LO_A3 LO_A4 LO_A5 LO_A6 LO_A7 LO_A8 LO_A9 LO_A10 LO_A11 LO_A12 LO_A13 LO_A14 LO_A15
 + HI_B0 HI_B1 HI_B2 HI_B3 HI_B4 HI_B5 HI_B6 HI_B7 HI_B8 HI_B9 HI_B10 HI_B11 HI_B12 HI_B13 HI_B14 HI_B15
 + LO_B0 LO_B1 LO_B2 LO_B3 LO_B4 LO_B5 LO_B6 LO_B7 LO_B8 LO_B9 LO_B10 LO_B11 LO_B12 LO_B13 LO_B14 LO_B15
 + SUM HELD
 
-* unit drivers, sub-array A then B
-xunit_a0  HI_A0  LO_A0  SEL SELB DRV DRVB BP_A0  VREFP VREFM VREFN VDD VSS samos_dac_unit
-xunit_a1  HI_A1  LO_A1  SEL SELB DRV DRVB BP_A1  VREFP VREFM VREFN VDD VSS samos_dac_unit
-xunit_a2  HI_A2  LO_A2  SEL SELB DRV DRVB BP_A2  VREFP VREFM VREFN VDD VSS samos_dac_unit
-xunit_a3  HI_A3  LO_A3  SEL SELB DRV DRVB BP_A3  VREFP VREFM VREFN VDD VSS samos_dac_unit
-xunit_a4  HI_A4  LO_A4  SEL SELB DRV DRVB BP_A4  VREFP VREFM VREFN VDD VSS samos_dac_unit
-xunit_a5  HI_A5  LO_A5  SEL SELB DRV DRVB BP_A5  VREFP VREFM VREFN VDD VSS samos_dac_unit
-xunit_a6  HI_A6  LO_A6  SEL SELB DRV DRVB BP_A6  VREFP VREFM VREFN VDD VSS samos_dac_unit
-xunit_a7  HI_A7  LO_A7  SEL SELB DRV DRVB BP_A7  VREFP VREFM VREFN VDD VSS samos_dac_unit
-xunit_a8  HI_A8  LO_A8  SEL SELB DRV DRVB BP_A8  VREFP VREFM VREFN VDD VSS samos_dac_unit
-xunit_a9  HI_A9  LO_A9  SEL SELB DRV DRVB BP_A9  VREFP VREFM VREFN VDD VSS samos_dac_unit
-xunit_a10 HI_A10 LO_A10 SEL SELB DRV DRVB BP_A10 VREFP VREFM VREFN VDD VSS samos_dac_unit
-xunit_a11 HI_A11 LO_A11 SEL SELB DRV DRVB BP_A11 VREFP VREFM VREFN VDD VSS samos_dac_unit
-xunit_a12 HI_A12 LO_A12 SEL SELB DRV DRVB BP_A12 VREFP VREFM VREFN VDD VSS samos_dac_unit
-xunit_a13 HI_A13 LO_A13 SEL SELB DRV DRVB BP_A13 VREFP VREFM VREFN VDD VSS samos_dac_unit
-xunit_a14 HI_A14 LO_A14 SEL SELB DRV DRVB BP_A14 VREFP VREFM VREFN VDD VSS samos_dac_unit
-xunit_a15 HI_A15 LO_A15 SEL SELB DRV DRVB BP_A15 VREFP VREFM VREFN VDD VSS samos_dac_unit
-xunit_b0  HI_B0  LO_B0  SEL SELB DRV DRVB BP_B0  VREFP VREFM VREFN VDD VSS samos_dac_unit
-xunit_b1  HI_B1  LO_B1  SEL SELB DRV DRVB BP_B1  VREFP VREFM VREFN VDD VSS samos_dac_unit
-xunit_b2  HI_B2  LO_B2  SEL SELB DRV DRVB BP_B2  VREFP VREFM VREFN VDD VSS samos_dac_unit
-xunit_b3  HI_B3  LO_B3  SEL SELB DRV DRVB BP_B3  VREFP VREFM VREFN VDD VSS samos_dac_unit
-xunit_b4  HI_B4  LO_B4  SEL SELB DRV DRVB BP_B4  VREFP VREFM VREFN VDD VSS samos_dac_unit
-xunit_b5  HI_B5  LO_B5  SEL SELB DRV DRVB BP_B5  VREFP VREFM VREFN VDD VSS samos_dac_unit
-xunit_b6  HI_B6  LO_B6  SEL SELB DRV DRVB BP_B6  VREFP VREFM VREFN VDD VSS samos_dac_unit
-xunit_b7  HI_B7  LO_B7  SEL SELB DRV DRVB BP_B7  VREFP VREFM VREFN VDD VSS samos_dac_unit
-xunit_b8  HI_B8  LO_B8  SEL SELB DRV DRVB BP_B8  VREFP VREFM VREFN VDD VSS samos_dac_unit
-xunit_b9  HI_B9  LO_B9  SEL SELB DRV DRVB BP_B9  VREFP VREFM VREFN VDD VSS samos_dac_unit
-xunit_b10 HI_B10 LO_B10 SEL SELB DRV DRVB BP_B10 VREFP VREFM VREFN VDD VSS samos_dac_unit
-xunit_b11 HI_B11 LO_B11 SEL SELB DRV DRVB BP_B11 VREFP VREFM VREFN VDD VSS samos_dac_unit
-xunit_b12 HI_B12 LO_B12 SEL SELB DRV DRVB BP_B12 VREFP VREFM VREFN VDD VSS samos_dac_unit
-xunit_b13 HI_B13 LO_B13 SEL SELB DRV DRVB BP_B13 VREFP VREFM VREFN VDD VSS samos_dac_unit
-xunit_b14 HI_B14 LO_B14 SEL SELB DRV DRVB BP_B14 VREFP VREFM VREFN VDD VSS samos_dac_unit
-xunit_b15 HI_B15 LO_B15 SEL SELB DRV DRVB BP_B15 VREFP VREFM VREFN VDD VSS samos_dac_unit
+* unit drivers, sub-array A then B; group g = unit index mod 4 takes lines g
+xunit_a0  HI_A0  LO_A0  SEL0 DRV0 DRVB0 BP_A0  VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_a1  HI_A1  LO_A1  SEL1 DRV1 DRVB1 BP_A1  VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_a2  HI_A2  LO_A2  SEL2 DRV2 DRVB2 BP_A2  VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_a3  HI_A3  LO_A3  SEL3 DRV3 DRVB3 BP_A3  VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_a4  HI_A4  LO_A4  SEL0 DRV0 DRVB0 BP_A4  VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_a5  HI_A5  LO_A5  SEL1 DRV1 DRVB1 BP_A5  VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_a6  HI_A6  LO_A6  SEL2 DRV2 DRVB2 BP_A6  VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_a7  HI_A7  LO_A7  SEL3 DRV3 DRVB3 BP_A7  VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_a8  HI_A8  LO_A8  SEL0 DRV0 DRVB0 BP_A8  VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_a9  HI_A9  LO_A9  SEL1 DRV1 DRVB1 BP_A9  VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_a10 HI_A10 LO_A10 SEL2 DRV2 DRVB2 BP_A10 VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_a11 HI_A11 LO_A11 SEL3 DRV3 DRVB3 BP_A11 VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_a12 HI_A12 LO_A12 SEL0 DRV0 DRVB0 BP_A12 VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_a13 HI_A13 LO_A13 SEL1 DRV1 DRVB1 BP_A13 VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_a14 HI_A14 LO_A14 SEL2 DRV2 DRVB2 BP_A14 VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_a15 HI_A15 LO_A15 SEL3 DRV3 DRVB3 BP_A15 VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_b0  HI_B0  LO_B0  SEL0 DRV0 DRVB0 BP_B0  VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_b1  HI_B1  LO_B1  SEL1 DRV1 DRVB1 BP_B1  VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_b2  HI_B2  LO_B2  SEL2 DRV2 DRVB2 BP_B2  VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_b3  HI_B3  LO_B3  SEL3 DRV3 DRVB3 BP_B3  VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_b4  HI_B4  LO_B4  SEL0 DRV0 DRVB0 BP_B4  VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_b5  HI_B5  LO_B5  SEL1 DRV1 DRVB1 BP_B5  VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_b6  HI_B6  LO_B6  SEL2 DRV2 DRVB2 BP_B6  VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_b7  HI_B7  LO_B7  SEL3 DRV3 DRVB3 BP_B7  VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_b8  HI_B8  LO_B8  SEL0 DRV0 DRVB0 BP_B8  VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_b9  HI_B9  LO_B9  SEL1 DRV1 DRVB1 BP_B9  VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_b10 HI_B10 LO_B10 SEL2 DRV2 DRVB2 BP_B10 VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_b11 HI_B11 LO_B11 SEL3 DRV3 DRVB3 BP_B11 VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_b12 HI_B12 LO_B12 SEL0 DRV0 DRVB0 BP_B12 VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_b13 HI_B13 LO_B13 SEL1 DRV1 DRVB1 BP_B13 VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_b14 HI_B14 LO_B14 SEL2 DRV2 DRVB2 BP_B14 VREFP VREFM VREFN VDD VSS samos_dac_unit
+xunit_b15 HI_B15 LO_B15 SEL3 DRV3 DRVB3 BP_B15 VREFP VREFM VREFN VDD VSS samos_dac_unit
 
 * unit capacitors, 9.6 um square for 0.1 % matching; top plates on SUM
 xcu_a0  SUM BP_A0  cap_cmim w=9.6u l=9.6u

@@ -56,13 +56,15 @@ vreset rst_source 0 pwl(0 {vdd} 50n {vdd} 51n 0 200n 0 201n {vdd})
 * - breakpoints where the delayed edges fall at any corner, so that a step
 *   restarts at first order there: 1 ns apart over the 20 ns after CLK rises
 *   (2 ns there stopped the headroom record at fast_cold 11 ns after a rise)
-*   and 2 ns apart over the 16 ns after it falls. The points that also lay
-*   over the return cost the tone record a sixth of its time and were dropped;
+*   and over the 16 ns after it falls (2 ns there stopped three of the eight
+*   mismatch samples of the inl bench at the mid gates' return edge, once each
+*   unit drove its own mid gate). The points that also lay over the rest of
+*   the return cost the tone record a sixth of its time and were dropped;
 * - the decks' xtrtol of 7, the plain-circuit default (ngspice would cut trtol to 1
 *   for XSPICE); 14 stopped one mismatch sample of the inl bench.
 * The source drives only its own resistor.
 .param max_step=2n
-vbreak break 0 pwl(0n 0 1n 1 2n 0 3n 1 4n 0 5n 1 6n 0 7n 1 8n 0 9n 1 10n 0 11n 1 12n 0 13n 1 14n 0 15n 1 16n 0 17n 1 18n 0 19n 1 20n 0 250n 0 252n 1 254n 0 256n 1 258n 0 260n 1 262n 0 264n 1 266n 0 500n 0) r=0 td={clock_start}
+vbreak break 0 pwl(0n 0 1n 1 2n 0 3n 1 4n 0 5n 1 6n 0 7n 1 8n 0 9n 1 10n 0 11n 1 12n 0 13n 1 14n 0 15n 1 16n 0 17n 1 18n 0 19n 1 20n 0 250n 0 251n 1 252n 0 253n 1 254n 0 255n 1 256n 0 257n 1 258n 0 259n 1 260n 0 261n 1 262n 0 263n 1 264n 0 265n 1 266n 0 500n 0) r=0 td={clock_start}
 rbreak break 0 1k
 
 * Gear integration, because trapezoidal steps ring on the stiff nodes inside

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import design, levels, spectrum, waveform
+from . import areas, design, levels, model, spectrum, waveform
 
 TONE_PERIOD = 128
 SETTLING = 16
@@ -58,22 +58,22 @@ def held_levels(arguments):
 
 
 def inl(arguments):
-    names = ["clk", "held", "vcm", "odd"] + [f"applied{bit}" for bit in range(4)]
-    table = waveform.read(Path(arguments.folder) / "levels.txt", names)
+    folder = Path(arguments.folder)
+    table = areas.read(folder)
     print(f"inl_lsb = {levels.inl_lsb(levels.each_code(levels.conversions(table, arguments.vdd))):.6g}")
-
-
-PLATES = [f"bp_{side}{unit}" for side in "ab" for unit in range(16)]
+    found = areas.split(table, arguments.vdd, areas.capacitances(folder))
+    for name, value in areas.figures(found).items():
+        print(f"{name} = {value:.6g}")
 
 
 def settle(arguments):
-    names = ["clk", "held", "drv", "vcm", "vrefm", "odd"] + [f"applied{bit}" for bit in range(4)] + PLATES
+    names = ["clk", "held", "drv", "vcm", "vrefm", "odd"] + [f"applied{bit}" for bit in range(4)] + areas.PLATES
     table = waveform.read(Path(arguments.folder) / "settle.txt", names)
     worst = levels.settling(table, arguments.vdd)
     print(f"settle_up_ns = {worst[7] * 1e9:.6g}")
     print(f"settle_down_ns = {worst[-8] * 1e9:.6g}")
     print(f"settle_ns = {max(worst.values()) * 1e9:.6g}")
-    code0, plate = levels.residues(table, arguments.vdd, PLATES)
+    code0, plate = levels.residues(table, arguments.vdd, areas.PLATES)
     print(f"residue_code0_mv = {code0 * 1e3:.6g}")
     print(f"residue_plate_mv = {plate * 1e3:.6g}")
 
@@ -114,7 +114,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         arguments.function(arguments)
-    except (waveform.WaveformError, spectrum.SpectrumError, levels.LevelsError) as error:
+    except (waveform.WaveformError, spectrum.SpectrumError, levels.LevelsError, areas.AreasError,
+            model.ModelError) as error:
         print(f"error: {error}")
         return 1
     return 0

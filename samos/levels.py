@@ -66,8 +66,8 @@ def by_code(found, skip=2):
     return table
 
 
-def each_code(found, skip=2):
-    """{code: level} of a record that applies every code once, in rising order.
+def once_each(found, skip=2):
+    """{code: conversion} of a record that applies every code once, in rising order.
 
     Zeros also lead and trail the ramp, so code 0 is the conversion that follows code -1.
     """
@@ -77,11 +77,16 @@ def each_code(found, skip=2):
         if conversion.code != 0 or previous == -1:
             if conversion.code in table:
                 raise LevelsError(f"code {conversion.code} appears twice in the record")
-            table[conversion.code] = conversion.level
+            table[conversion.code] = conversion
         previous = conversion.code
     if missing := [code for code in CODES if code not in table]:
         raise LevelsError(f"the record has no conversion of code {missing[0]}")
     return table
+
+
+def each_code(found, skip=2):
+    """{code: level} of a record that applies every code once."""
+    return {code: conversion.level for code, conversion in once_each(found, skip).items()}
 
 
 def inl_lsb(levels):
@@ -100,17 +105,26 @@ def level_error_lsb(levels, zero):
     return max(abs(levels[code] - zero + code * LSB) / LSB for code in CODES)
 
 
-def area_deviation_fs(areas):
+def area_line(areas):
+    """Codes, areas and the least-squares (slope, offset) of {(code, odd): area}."""
+    codes = np.array([code for code, _ in areas], dtype=float)
+    values = np.array(list(areas.values()), dtype=float)
+    if len(set(codes)) < 2:
+        raise LevelsError("a line needs the areas of two codes or more")
+    return codes, values, np.polyfit(codes, values, 1)
+
+
+def area_deviation_fs(areas, reference=None):
     """Largest deviation of {(code, odd): area} from its least-squares line, over full scale.
 
-    Full scale is the fitted area of 16 LSB, the whole code range.
+    Full scale is the fitted area of 16 LSB, the whole code range, of reference,
+    which defaults to areas itself.
     """
-    codes = np.array([code for code, _ in areas], dtype=float)
-    values = np.array(list(areas.values()))
-    slope, offset = np.polyfit(codes, values, 1)
-    if slope == 0:
+    codes, values, (slope, offset) = area_line(areas)
+    scale = slope if reference is None else area_line(reference)[2][0]
+    if scale == 0:
         raise LevelsError("the areas do not change with the code")
-    return float(np.max(np.abs(values - (offset + slope * codes))) / abs(16 * slope))
+    return float(np.max(np.abs(values - (offset + slope * codes))) / abs(16 * scale))
 
 
 def residues(table, vdd, plates, before_rise=2e-9):

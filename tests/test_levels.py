@@ -80,15 +80,14 @@ def once():
 
 
 @pytest.mark.parametrize("bent", [-5, 6])
-def test_inl_of_codes_applied_once(tmp_path, capsys, bent):
+def test_inl_of_codes_applied_once(bent):
     def level(code, odd):
         return VCM - code * LSB + 0.1 * LSB * (code == bent)
-    write_table(tmp_path / "levels.txt", level_record(once(), level))
-    assert main(["inl", str(tmp_path), "--vdd", str(VDD)]) == 0
-    assert figures(capsys)["inl_lsb"] == pytest.approx(0.1, abs=1e-3)
+    found = levels.conversions(level_record(once(), level), VDD)
+    assert levels.inl_lsb(levels.each_code(found)) == pytest.approx(0.1, abs=1e-3)
 
 
-def test_inl_refuses_a_code_applied_twice(tmp_path, capsys, ideal_level):
-    write_table(tmp_path / "levels.txt", level_record(once()[:10] + [3] + once()[10:], ideal_level))
-    assert main(["inl", str(tmp_path), "--vdd", str(VDD)]) == 1
-    assert "appears twice" in capsys.readouterr().out
+def test_inl_refuses_a_code_applied_twice(ideal_level):
+    found = levels.conversions(level_record(once()[:10] + [3] + once()[10:], ideal_level), VDD)
+    with pytest.raises(levels.LevelsError, match="appears twice"):
+        levels.each_code(found)

@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 from conftest import PERIOD, VCM, VDD, write_table
-from samos.__main__ import PLATES, main
+from samos.__main__ import main
+from samos.areas import PLATES
 from samos.levels import LSB
 
 

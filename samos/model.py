@@ -1,11 +1,10 @@
 # ------------------------------------------------------------------------------
 # model.py  command benches of the real-number model
 # ------------------------------------------------------------------------------
-"""python3 -m samos.model model|agree: parameters from block simulations, then the model.
+"""python3 -m samos.model model: parameters from block simulations, then the model.
 
-Both commands run in the sign-off tool's folder for one corner and simulate the
-blocks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Nothing is shared between
-them or kept between runs.
+The command runs in the sign-off tool's folder for one corner and simulates the
+blocks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Nothing is kept between runs.
 """
 
 import argparse
@@ -511,7 +510,7 @@ def largest_tone_dbc(samples, cycles, band_fraction, reference=None):
 # ------------------------------------------------------------------------------
 # Commands
 # ------------------------------------------------------------------------------
-def common(place):
+def model(place):
     capacitances = array_capacitances(place)
     transfer = amplifier_transfer(place)
     table, found = chain_record(place)
@@ -520,11 +519,8 @@ def common(place):
     predicted = replay(place["folder"], "replay", nominal, found)[:, 2]
     print(f"unit_ff = {capacitances['unit_a'].mean() * 1e15:.6g}")
     print(f"feedback_ff = {capacitances['feedback'] * 1e15:.6g}")
-    return capacitances, transfer, table, found, predicted
+    print(f"max_error_mv = {agreement_mv(found, predicted):.6g}")
 
-
-def model(place):
-    capacitances, transfer, table, found, predicted = common(place)
     filter_table = filter_transfer(place)
     noise_rms, summing = sampled_noise(place, capacitances)
     hold = hold_time(table, place["vdd"])
@@ -553,18 +549,12 @@ def model(place):
     print(f"tone_mismatch_added_dbc = {added:.6g}")
 
 
-def agree(place):
-    _, _, _, found, predicted = common(place)
-    print(f"max_error_mv = {agreement_mv(found, predicted):.6g}")
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m samos.model")
-    parser.add_argument("command", choices=["model", "agree"])
-    arguments = parser.parse_args(argv)
+    parser.add_argument("command", choices=["model"])
+    parser.parse_args(argv)
     try:
-        place = corner()
-        (model if arguments.command == "model" else agree)(place)
+        model(corner())
     except (ModelError, waveform.WaveformError, levels.LevelsError, spectrum.SpectrumError) as error:
         print(f"error: {error}")
         return 1

@@ -184,6 +184,29 @@ def test_sub_array_mismatch_is_moved_out_of_band(tmp_path):
     assert model.largest_tone_dbc(output - ideal, CYCLES, 0.01, reference=ideal) < -85
 
 
+def test_model_command_prints_the_agreement_of_its_own_chain(tmp_path, monkeypatch, capsys):
+    found = ramp(lambda code: REST - code * LSB + 2.5e-3 * (code == -8), lambda code, level: WIDTH * (level - REST))
+    for index, conversion in enumerate(found):
+        conversion.odd = index % 2 == 0
+    grid = np.array([0.0, 1.0])
+    monkeypatch.setattr(model, "corner", lambda: {"folder": tmp_path, "vdd": 1.2, "temp": 27.0})
+    monkeypatch.setattr(model, "array_capacitances", lambda place: ideal_capacitances())
+    monkeypatch.setattr(model, "amplifier_transfer", lambda place: (grid, np.zeros(2)))
+    monkeypatch.setattr(model, "chain_record", lambda place: ({}, found))
+    monkeypatch.setattr(model, "filter_transfer", lambda place: (grid, grid))
+    monkeypatch.setattr(model, "sampled_noise", lambda place, capacitances: (0.0, 3.2e-12))
+    monkeypatch.setattr(model, "hold_time", lambda table, vdd: 400e-9)
+    assert model.main(["model"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["max_error_mv"]) == pytest.approx(2.5, abs=1e-6)
+    assert "sndr_db" in printed
+
+
+def test_agree_command_is_gone():
+    with pytest.raises(SystemExit):
+        model.main(["agree"])
+
+
 def test_garbled_parameters_fail(tmp_path):
     write(tmp_path / "ideal.txt", np.full(16, WIDTH))
     text = (tmp_path / "ideal.txt").read_text().replace("hold_time", "hold_tme")

@@ -120,15 +120,20 @@ sim: build extracted
 tone-corners: build extracted
 	signoff sim $(CONFIG) tone --corner slow_hot,slow_cold,fast_cold
 
-# Each block's shortest bench at slow_cold and at the crossings of corners
-CROSSINGS       := slow_cold,fast_hot_lowv,slow_hot_fast_passives,fast_cold_slow_passives
+# Each block's shortest bench at slow_cold and at the crossings of corners,
+# and the inl bench's plate areas at the process skews, without its mismatch
+# samples
+CROSSINGS        := slow_cold,fast_hot_lowv,slow_hot_fast_passives,fast_cold_slow_passives
 CROSSING_BENCHES := stab noise startup biasline filterhd settle
+SKEWS            := sf,fs
 
 # Every bench runs; the target fails at the end if any of them missed a row.
 crossings: build extracted
 	status=0; for bench in $(CROSSING_BENCHES); do \
 	    signoff sim bench/crossings.toml $$bench --corner $(CROSSINGS) || status=1; \
-	done; exit $$status
+	done; \
+	signoff sim bench/crossings.toml inl --corner $(SKEWS) --samples 0 || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -622,9 +622,10 @@ simulations at the corner under test, in its own folder:
      - the whole chain applying every code once (the inl record), each code's
        area divided by the model's own level for the same units
 
-The agree bench (python3 -m samos.model agree) feeds the chain's codes to the
-model with the nominal capacitances and compares the held levels relative to
-code 0. No level of the chain enters the prediction.
+The model bench feeds the chain's codes to the model with the nominal
+capacitances and compares the held levels relative to code 0 (max_error_mv),
+from the same chain record that gives the pulse widths. No level of the chain
+enters the prediction.
 
 The following failures were met while the model was built.
 

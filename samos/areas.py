@@ -71,7 +71,7 @@ def capacitances(folder):
     The lines of the run's deck ahead of its netlist are the corner's models and
     options, so the MIM capacitors are simulated with them.
     """
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     deck, netlist = folder / "run.sp", folder / "cells.spice"
     for path in (deck, netlist):
         if not path.is_file():

@@ -68,7 +68,7 @@ The datasheet is doc/datasheet.rst, the review of the plan doc/design_review.rst
 
 `make test` is what CI runs (through .ci/run): it builds the encoder and model images and the extracted array, runs the encoder's smoke test and the measurement tests, then `signoff run` whole on signoff/samos.toml and signoff/samos_dac.toml side by side (the array's on one core, the other on the rest), and prints signoff/pending.
 
-`make rtl` runs the encoder's self-checking testbench inside the real-number model and its reset test in Icarus. `flow/run` takes the encoder through the kit's stock OpenROAD flow on one thread into build/flow and prints its worst slack and routing violations. `python3 -m samos.model model` and `python3 -m samos.model agree` are the model's two benches; signoff runs them at each corner, and they simulate the blocks there before they run model/samos_model.sv.
+`make rtl` runs the encoder's self-checking testbench inside the real-number model and its reset test in Icarus. `flow/run` takes the encoder through the kit's stock OpenROAD flow on one thread into build/flow and prints its worst slack and routing violations. `python3 -m samos.model model` is the model's bench; signoff runs it at each corner, and it simulates the blocks there before it runs model/samos_model.sv. It prints the model's SNDR and its agreement with the held levels of its own chain record.
 
 `make plots` draws the datasheet's plots in doc/plots from the last sign-off run (`make plots RUN="CI run on commit ..."` names the run on each plot).
 

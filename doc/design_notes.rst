@@ -343,6 +343,39 @@ levers are an input stage that stays linear over 100 mV and a study of the
 edge-timing difference between the PMOS and NMOS drivers. The row stays in
 signoff/pending with its best figure.
 
+The inl bench splits each code's area of HELD - VCM by the charge on SUM
+while the reset is open, into the driven plates, the idle plates, SUM on its
+linear capacitance (the array, its wires, the wiring on SUM and the input
+pair's small-signal gate capacitance, with CF) and the remaining non-linear
+charge. A plate counts as driven when it leaves VREFM by a quarter of its
+reference step, so a unit that fails to move shows in the figures. One
+signoff sim of the bench at typ on commit 40963fe (extracted array) gave the
+following figures, each term's deviation from a line over the 16 codes being
+given in full scale.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Figure at typ
+   * - driven plates
+     - 120.48 V ns a driven up unit and 120.16 V ns a down unit (0.27 %),
+       3.35e-4
+   * - idle plates
+     - 3.6e-5
+   * - SUM on its linear capacitance
+     - 3.65e-4
+   * - remaining charge at SUM
+     - 6.95e-4, with the input pair's gate at 2.19 pF
+   * - driven, idle and remaining together
+     - 3.79e-4
+   * - driven plates' float before the driver closes
+     - 104 mV ns (about 16 mV for 6 ns, the same sign for both references)
+
+The first three terms carry all but 0.005 % of the total area's slope over the
+codes. The remaining term is about -1.65 V ns at every code and varies by
+0.13 V ns.
+
 6. Crossings of corners
 =======================
 

@@ -127,7 +127,7 @@ def split(table, vdd, capacitances):
         closing = closes[(closes > start) & (closes < stop)]
         if len(opening) != 1 or len(closing) != 1 or closing[0] < opening[0]:
             raise AreasError(f"the conversion from {start:g} s has {len(opening)} reset openings "
-                             f"and {len(closing)} closings in that order")
+                             f"and {len(closing)} closings, or closes the reset before opening it")
         window = (opening[0], closing[0])
         inside = (time >= window[0]) & (time <= window[1])
 

@@ -201,6 +201,13 @@ def test_a_record_without_down_units_fails():
         areas.figures(areas.split(record.table(), VDD, capacitances()))
 
 
+def test_a_reset_that_never_opens_fails():
+    table = Record().table()
+    table["ph_zero"] = np.full(len(table["time"]), VDD)
+    with pytest.raises(areas.AreasError, match="0 reset openings"):
+        areas.split(table, VDD, capacitances())
+
+
 # ------------------------------------------------------------------------------
 # The post on a run folder
 # ------------------------------------------------------------------------------

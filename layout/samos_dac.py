@@ -40,8 +40,21 @@ TAP_HEIGHT = 1.5                      # bottom-plate tap above the unit's lower 
 TAP_OFFSET = 0.905
 RING = 2.0                            # dummy tie ring of Metal5
 CHANNEL = 4.5                         # array edge to the driver row
-GLOBALS = ["HELD", "VSS", "VDD", "VREFP", "VREFM", "VREFN", "SEL", "SELB", "DRV", "DRVB"]
+
+# Global lines: the drive groups nearest the array, then the supplies and references
+PHASES = 4                            # drive groups, unit index mod 4
+GROUP_LINES = ["SEL", "DRV", "DRVB"]
+SUPPLIES = ["HELD", "VSS", "VDD", "VREFP", "VREFM", "VREFN"]
 BUNDLE_X, BUNDLE_STEP, BUNDLE_WIDTH = -4.0, 1.2, 0.6
+GROUP_STEP, GROUP_WIDTH = 0.8, 0.4
+
+
+def band_nets():
+    """Group lines in band order, each group between two VSS shields."""
+    nets = []
+    for phase in range(PHASES):
+        nets += ["VSS"] + [f"{line}{phase}" for line in GROUP_LINES]
+    return nets + ["VSS"]
 
 
 def group_of(row, column):
@@ -77,55 +90,95 @@ class Sketch:
             if pads and level > lower:
                 self.centred(METALS[level - 1], x, y, 0.3, 0.5)
 
-    def place(self, kind, params, x, y, trans=db.DTrans.R0):
+    def device(self, kind, params):
         key = (kind, tuple(sorted(params.items())))
         if key not in self.devices:
             self.devices[key] = self.layout.create_cell(kind, "SG13_dev", params)
-        self.cell.insert(db.DCellInstArray(self.devices[key].cell_index(), db.DTrans(trans, db.DVector(x, y))))
+        return self.devices[key]
+
+    def place(self, kind, params, x, y, trans=db.DTrans.R0):
+        cell = self.device(kind, params)
+        self.cell.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(trans, db.DVector(x, y))))
 
 
 # ------------------------------------------------------------------------------
 # MOS helper
 # ------------------------------------------------------------------------------
-class Mos:
-    """One kit transistor with vertical fingers; even strips are the source, odd ones the drain."""
+def outlines(layout, cell, name):
+    """Boxes of the merged shapes of one drawing layer of a kit cell, in um."""
+    region = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name])))
+    return sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in region.merged().each()),
+                  key=lambda box: box.left)
 
-    def __init__(self, sketch, kind, width, fingers, x, y):
-        self.sketch, self.x, self.y, self.fingers = sketch, x, y, fingers
-        self.height = round(width / fingers, 3)
-        sketch.place(kind, {"w": f"{width}u", "l": "0.13u", "ng": str(fingers)}, x, y)
+
+def kit_cell(sketch, name):
+    """Active box and gate boxes of the kit cell of one device of DEVICES."""
+    kind, width, fingers, length = DEVICES[name]
+    cell = sketch.device(kind, {"w": f"{width}u", "l": f"{length}u", "ng": str(fingers)})
+    return outlines(sketch.layout, cell, "Activ")[0], outlines(sketch.layout, cell, "GatPoly")
+
+
+class Mos:
+    """One transistor of DEVICES with vertical fingers; even strips are the source, odd ones the drain."""
+
+    def __init__(self, sketch, name, x, y):
+        kind, width, fingers, length = DEVICES[name]
+        params = {"w": f"{width}u", "l": f"{length}u", "ng": str(fingers)}
+        cell = sketch.device(kind, params)
+        active = outlines(sketch.layout, cell, "Activ")[0]
+        self.sketch, self.name, self.x, self.y, self.fingers = sketch, name, x, y, fingers
+        self.width, self.height = active.width(), active.height()
+        self.strips = [x + box.center().x for box in outlines(sketch.layout, cell, "Metal1")]
+        self.gates = [x + box.center().x for box in outlines(sketch.layout, cell, "GatPoly")]
+        assert len(self.strips) == fingers + 1 and len(self.gates) == fingers, name
+        assert 0.15 <= x and x + self.width <= DRIVER_WIDTH - 0.15, f"{name} leaves the driver"
+        self.top = y + self.height
+        sketch.place(kind, params, x, y)
+
+    @classmethod
+    def on_track(cls, sketch, name, track, y):
+        """A device whose gates are centred on the track."""
+        gates = kit_cell(sketch, name)[1]
+        middle = (gates[0].center().x + gates[-1].center().x) / 2
+        return cls(sketch, name, round(track - middle, 3), y)
 
     def strip(self, index):
-        return self.x + 0.15 + 0.51 * index
-
-    def finger(self, index):
-        return self.x + 0.405 + 0.51 * index
+        return self.strips[index]
 
     def gate(self, pad_x, top=False):
         """Poly strap across the fingers with one contact at pad_x; returns the contact centre."""
         s = self.sketch
-        y = self.y + self.height + 0.5 if top else self.y - 0.5
-        edge = self.y + self.height + 0.18 if top else self.y - 0.18
-        for index in range(self.fingers):
-            s.box("GatPoly", self.finger(index) - 0.065, edge, self.finger(index) + 0.065, y)
-        left = min(self.finger(0) - 0.065, pad_x - 0.15)
-        right = max(self.finger(self.fingers - 1) + 0.065, pad_x + 0.15)
+        y = self.top + STRAP if top else self.y - STRAP
+        edge = self.top + 0.18 if top else self.y - 0.18
+        for x in self.gates:
+            s.box("GatPoly", x - 0.065, edge, x + 0.065, y)
+        left = min(self.gates[0] - 0.065, pad_x - 0.15)
+        right = max(self.gates[-1] + 0.065, pad_x + 0.15)
         s.box("GatPoly", left, y - 0.15, right, y + 0.15)
         s.centred("Cont", pad_x, y, 0.16, 0.16)
         s.centred("Metal1", pad_x, y, 0.29, 0.4)
         return pad_x, y
 
-    def bus(self, strips, level_y, reach=()):
-        """Metal2 bus at level_y (above the active's bottom) over the given strips, stretched to reach."""
+    def bus(self, strips, level, reach=()):
+        """Metal2 bus at bus level 0, 1 or 2 over the given strips, stretched to reach."""
         s = self.sketch
-        y = self.y + level_y
+        assert LEVELS[level] + 0.25 <= self.height + 1e-6, f"{self.name} is too short for bus level {level}"
+        y = self.y + LEVELS[level]
         xs = [self.strip(index) for index in strips]
         for x in xs:
             s.centred("Metal1", x, y, 0.21, 0.29)
             s.centred("Via1", x, y, 0.19, 0.19)
         span = xs + list(reach)
-        s.box("Metal2", min(span) - 0.145, y - 0.145, max(span) + 0.145, y + 0.145)
+        left, right = min(span) - 0.145, max(span) + 0.145
+        if right - left < 0.5:
+            left, right = (left + right) / 2 - 0.25, (left + right) / 2 + 0.25
+        s.box("Metal2", left, y - 0.145, right, y + 0.145)
         return y
+
+    def extend(self, index, y):
+        """Metal1 strip stretched from the device to a rail at y."""
+        x = self.strip(index)
+        self.sketch.box("Metal1", x - 0.08, self.y + self.height / 2, x + 0.08, y)
 
     def sources(self):
         return list(range(0, self.fingers + 1, 2))
@@ -137,171 +190,199 @@ class Mos:
 # ------------------------------------------------------------------------------
 # Unit driver
 # ------------------------------------------------------------------------------
-# Local columns of the vertical Metal3 spines
-HI_X, LO_X, BP_X, HIB_X, LOB_X = 0.6, 1.2, 3.0, 4.2, 5.4
+# Every device of samos_dac_unit: kit cell, total width and length in um, fingers.
+# The driver's rows are stacked from these, so a new size is one edit here.
+DEVICES = {
+    "midn": ("nmos", 48.0, 8, 0.13),
+    "midd": ("nmos", 16.0, 4, 0.13),
+    "dnl":  ("nmos",  8.0, 2, 0.13),
+    "dnd":  ("nmos",  8.0, 2, 0.13),
+    "ogs":  ("nmos",  2.0, 1, 0.13),
+    "ogh":  ("nmos",  2.0, 1, 0.13),
+    "ogl":  ("nmos",  2.0, 1, 0.13),
+    "hibn": ("nmos",  0.5, 1, 0.13),
+    "mgn":  ("nmos",  1.0, 1, 0.13),
+    "uph":  ("pmos", 12.0, 4, 0.13),
+    "upd":  ("pmos", 12.0, 4, 0.13),
+    "midp": ("pmos",  8.0, 2, 0.13),
+    "ops":  ("pmos",  4.0, 1, 0.13),
+    "oph":  ("pmos",  1.0, 1, 0.13),
+    "opl":  ("pmos",  1.0, 1, 0.13),
+    "hibp": ("pmos",  1.0, 1, 0.13),
+    "mgp":  ("pmos",  2.0, 1, 0.13),
+}
+
+# Metal3 tracks of the driver, x in um; VREF is free for the reference stacks
+TRACK = {"DRVB": 0.3, "HI": 0.9, "DRV": 1.5, "LO": 2.1, "BP": 2.7,
+         "SEL": 3.3, "MGP": 3.9, "MGN": 4.5, "HIB": 5.1, "VREF": 5.7}
+LEVELS = [0.25, 0.75, 1.25]           # Metal2 bus heights above a device's lower edge
+STRAP = 0.5                           # gate strap beyond the active edge
+STRAP_GAP = 1.05                      # rows with a gate strap between them
+VSS_GAP, VDD_GAP = 0.75, 1.0          # row edge to the rail centre
+BAND_PITCH, BAND_WIDTH = 0.6, 0.3     # Metal4 group lines over the driver
+TAP_X = 4.6                           # substrate and well taps
 
 
 def driver(layout):
-    """One samos_dac_unit, 6 um wide; returns the cell and the heights of its row-wide lines."""
+    """One samos_dac_unit, 6 um wide; returns the cell, its row-wide lines and its height."""
     cell = layout.create_cell("samos_dac_driver")
     s = Sketch(layout, cell)
     lines = {}                        # (net, y) of Metal4 lines, Metal1 rails and stripes
+    spans = {}                        # y range of each Metal3 track
 
-    def spine(x, y0, y1):
-        s.box("Metal3", x - 0.15, y0, x + 0.15, y1)
+    def reach(net, *ys):
+        low, high = spans.get(net, (min(ys), max(ys)))
+        spans[net] = (min(low, *ys), max(high, *ys))
 
-    def to_line(net, x, y, lower=2):
-        s.via(x, y, lower, 4)
+    def to_track(device, net, top=False):
+        x, y = device.gate(TRACK[net], top)
+        s.via(x, y, 1, 3)
+        reach(net, y)
+
+    def tap(net, y):
+        s.centred("Via2", TRACK[net], y, 0.19, 0.19)
+        reach(net, y)
+
+    def to_line(net, y, track="VREF"):
+        s.via(TRACK[track], y, 2, 4)
         lines.setdefault(net, []).append(y)
 
-    # bottom-plate bar, where the array track lands
-    s.box("Metal2", 0.3, 0.3, 5.7, 0.7)
-    s.centred("Via2", BP_X, 0.5, 0.19, 0.19)
-    top = {}
+    # bottom-plate bar over the lower VSS rail and its substrate tap; the bar's
+    # Via2 sits where the middle array track lands, to keep clear of its Via2
+    s.box("Metal2", 0.3, 0.3, DRIVER_WIDTH - 0.3, 0.7)
+    s.centred("Via2", DRIVER_WIDTH / 2, 0.5, 0.19, 0.19)
+    s.box("Metal3", TRACK["BP"] - 0.15, 0.25, DRIVER_WIDTH / 2 + 0.15, 0.75)
+    reach("BP", 0.5)
+    s.place("ptap1", {"w": "0.78u", "l": "0.78u"}, TAP_X, 0.5 - 0.39)
+    lines["VSS rail"] = [0.5]
 
-    # mid-reference NMOS
-    y1 = 1.7
-    midn = Mos(s, "nmos", 48, 8, 0.81, y1)
-    x, y = midn.gate(1.9)
-    to_line("SELB", x, y, lower=1)
-    to_line("VREFM", 2.4, midn.bus(midn.sources(), 0.6, [2.4]))
-    midn.bus(midn.drains(), 5.4, [BP_X])
-    s.centred("Via2", BP_X, y1 + 5.4, 0.19, 0.19)
+    # mid NMOS
+    y = 1.7
+    midn = Mos.on_track(s, "midn", DRIVER_WIDTH / 2, y)
+    to_track(midn, "MGN")
+    to_line("VREFM", midn.bus(midn.sources(), 0, [TRACK["VREF"]]))
+    tap("BP", midn.bus(midn.drains(), 1, [TRACK["BP"]]))
 
-    # dummy NMOS and the hold pair
-    y2 = y1 + 7.6
-    midd = Mos(s, "nmos", 16, 4, 0.3, y2)
-    x, y = midd.gate(1.9)
-    to_line("SEL", x, y, lower=1)
-    hn1 = Mos(s, "nmos", 2, 1, HIB_X - 0.405, y2)
-    hn2 = Mos(s, "nmos", 2, 1, LOB_X - 0.405, y2)
-    for device, x_spine in ((hn1, HIB_X), (hn2, LOB_X)):
-        x, y = device.gate(x_spine)
-        s.via(x, y, 1, 3, pads=False)
-        s.centred("Metal2", x, y, 0.3, 0.5)
-        top.setdefault(x_spine, y - 0.19)
-    hn1.bus([0], 0.3, [hn2.strip(1)])
-    hn2.bus([1], 0.3)
-    y = hn1.bus([1], 1.0, [midd.strip(0)])
-    midd.bus(range(5), 1.0)
-    midd.bus(range(5), 3.3, [BP_X])
-    s.centred("Via2", BP_X, y, 0.19, 0.19)
-    s.centred("Via2", BP_X, y2 + 3.3, 0.19, 0.19)
-    to_line("VREFM", 4.8, hn2.bus([0], 1.7, [4.8]))
+    # dummy NMOS
+    y = midn.top + STRAP_GAP
+    midd = Mos.on_track(s, "midd", DRIVER_WIDTH / 2, y)
+    to_track(midd, "MGP")
+    tap("BP", midd.bus(range(midd.fingers + 1), 0, [TRACK["BP"]]))
 
     # pull-down pair to VREFN
-    y3 = y2 + 5.6
-    dnl = Mos(s, "nmos", 8, 2, 1.5, y3)
-    dnd = Mos(s, "nmos", 8, 2, 3.6, y3)
-    x, y = dnl.gate(LO_X)
-    s.via(x, y, 1, 3, pads=False)
-    s.centred("Metal2", x, y, 0.3, 0.5)
-    top[LO_X] = y - 0.19
-    x, y = dnd.gate(3.6)
-    to_line("DRV", x, y, lower=1)
-    dnl.bus([0, 2], 0.4, [dnd.strip(1)])
-    dnd.bus([1], 0.4)
-    y = dnl.bus([1], 1.2, [BP_X])
-    s.centred("Via2", BP_X, y, 0.19, 0.19)
-    to_line("VREFN", 3.6, dnd.bus([0, 2], 2.0, [3.6]))
+    y = midd.top + STRAP_GAP
+    dnd = Mos(s, "dnd", 0.5, y)
+    dnl = Mos(s, "dnl", round(dnd.x + dnd.width + 0.38, 3), y)
+    to_track(dnd, "DRV")
+    to_track(dnl, "LO")
+    dnl.bus(dnl.sources(), 0, [dnd.strip(index) for index in dnd.drains()])
+    dnd.bus(dnd.drains(), 0)
+    tap("BP", dnl.bus(dnl.drains(), 1, [TRACK["BP"]]))
+    to_line("VREFN", dnd.bus(dnd.sources(), 2, [TRACK["DRVB"]]), "DRVB")
 
-    # code-bit inverters, NMOS halves, on each side of the VSS rail
-    y4 = y3 + 5.0
-    rail = y4 + 1.2
-    y5 = rail + 0.7
-    hibn = Mos(s, "nmos", 0.5, 1, HI_X - 0.405, y4)
-    lobn = Mos(s, "nmos", 0.5, 1, LO_X - 0.405, y5)
-    x, y = hibn.gate(HI_X)
-    s.via(x, y, 1, 3, pads=False)
-    s.centred("Metal2", x, y, 0.3, 0.5)
-    top[HI_X] = y - 0.19
-    x, y = lobn.gate(LO_X, top=True)
-    s.via(x, y, 1, 3, pads=False)
-    s.centred("Metal2", x, y, 0.3, 0.5)
-    s.box("Metal1", hibn.strip(0) - 0.08, y4 + 0.5, hibn.strip(0) + 0.08, rail)
-    s.box("Metal1", lobn.strip(0) - 0.08, rail, lobn.strip(0) + 0.08, y5)
-    y = hibn.bus([1], 0.25, [HIB_X])
-    s.centred("Via2", HIB_X, y, 0.19, 0.19)
-    y = lobn.bus([1], 0.25, [LOB_X])
-    s.centred("Via2", LOB_X, y, 0.19, 0.19)
-    s.place("ptap1", {"w": "0.78u", "l": "0.78u"}, 2.3, rail - 0.39)
-    lines["VSS rail"] = [rail]
+    # mid gate pull-down, ogs in series with ogh and ogl in parallel
+    y = max(dnd.top, dnl.top) + STRAP_GAP
+    ogh = Mos.on_track(s, "ogh", TRACK["HI"], y)
+    ogl = Mos.on_track(s, "ogl", TRACK["LO"], y)
+    ogs = Mos.on_track(s, "ogs", TRACK["SEL"], y)
+    to_track(ogh, "HI")
+    to_track(ogl, "LO")
+    to_track(ogs, "SEL")
+    ogh.bus([1], 0, [ogl.strip(0), ogs.strip(0)])
+    ogl.bus([0], 0)
+    ogs.bus([0], 0)
+    tap("MGN", ogs.bus([1], 1, [TRACK["MGN"]]))
+
+    # VSS rail between the logic rows
+    rail = max(ogh.top, ogl.top, ogs.top) + VSS_GAP
+    ogh.extend(0, rail)
+    ogl.extend(1, rail)
+    s.place("ptap1", {"w": "0.78u", "l": "0.78u"}, TAP_X, rail - 0.39)
+    lines["VSS rail"].append(rail)
+
+    # code-bit and mid gate inverters, NMOS halves
+    y = rail + VSS_GAP
+    hibn = Mos.on_track(s, "hibn", TRACK["HI"], y)
+    mgn = Mos.on_track(s, "mgn", TRACK["MGN"], y)
+    to_track(hibn, "HI", top=True)
+    to_track(mgn, "MGN", top=True)
+    hibn.extend(0, rail)
+    mgn.extend(0, rail)
+    tap("HIB", hibn.bus([1], 0, [TRACK["HIB"]]))
+    tap("MGP", mgn.bus([1], 1, [TRACK["MGP"]]))
+
+    # group lines: every stub spans the whole band, so all groups load alike
+    band = max(hibn.top, mgn.top) + STRAP + 0.75
+    nets = band_nets()
+    lines["band"] = [band + BAND_WIDTH / 2 + BAND_PITCH * index for index in range(len(nets))]
+    band_top = band + BAND_WIDTH + BAND_PITCH * (len(nets) - 1)
+    reach("DRV", band_top)
+    reach("DRVB", band)
+    reach("SEL", band, band_top)
 
     # pull-up pair to VREFP
-    well = y5 + 1.6
-    yp1 = well + 1.2
-    uph = Mos(s, "pmos", 12, 4, 0.35, yp1)
-    upd = Mos(s, "pmos", 12, 4, 3.3, yp1)
-    x, y = uph.gate(2.2, top=True)
-    s.via(x, y, 1, 2)
-    s.box("Metal2", x - 0.145, y - 0.145, HIB_X + 0.145, y + 0.145)
-    s.centred("Via2", HIB_X, y, 0.19, 0.19)
-    x, y = upd.gate(3.6)
-    to_line("DRVB", x, y, lower=1)
-    uph.bus(uph.sources(), 0.4, [upd.strip(3)])
-    upd.bus(upd.drains(), 0.4)
-    y = uph.bus(uph.drains(), 1.2, [BP_X])
-    s.centred("Via2", BP_X, y, 0.19, 0.19)
-    to_line("VREFP", 4.8, upd.bus(upd.sources(), 2.0, [4.8]))
+    well = band_top + 0.6
+    y = well + 1.0
+    upd = Mos(s, "upd", 0.35, y)
+    uph = Mos(s, "uph", round(DRIVER_WIDTH - 0.36 - kit_cell(s, "uph")[0].width(), 3), y)
+    assert uph.x - (upd.x + upd.width) >= 0.3, "the up pair does not fit"
+    to_track(upd, "DRVB")
+    to_track(uph, "HIB")
+    uph.bus(uph.sources(), 0, [upd.strip(index) for index in upd.drains()])
+    upd.bus(upd.drains(), 0)
+    tap("BP", uph.bus(uph.drains(), 1, [TRACK["BP"]]))
+    to_line("VREFP", upd.bus(upd.sources(), 2, [TRACK["DRV"]]), "DRV")
 
-    # mid-reference PMOS and the hold pair
-    yp2 = yp1 + 4.8
-    hp1 = Mos(s, "pmos", 2, 1, HI_X - 0.405, yp2)
-    hp2 = Mos(s, "pmos", 2, 1, 1.6, yp2)
-    midp = Mos(s, "pmos", 8, 2, 3.3, yp2)
-    for device, x_spine in ((hp1, HI_X), (hp2, LO_X)):
-        x, y = device.gate(x_spine)
-        s.via(x, y, 1, 3, pads=False)
-        s.centred("Metal2", x, y, 0.3, 0.5)
-    x, y = midp.gate(3.6)
-    to_line("SEL", x, y, lower=1)
-    hp1.bus([0], 0.3, [hp2.strip(1)])
-    hp2.bus([1], 0.3)
-    y = hp1.bus([1], 1.0, [midp.strip(1)])
-    midp.bus([1], 1.0)
-    s.centred("Via2", BP_X, y, 0.19, 0.19)
-    hp2.bus([0], 1.7, [midp.strip(2)])
-    to_line("VREFM", 2.4, midp.bus([0, 2], 1.7, [2.4]))
-    bp_top = y + 0.25
+    # mid PMOS
+    y = max(upd.top, uph.top) + STRAP_GAP
+    midp = Mos.on_track(s, "midp", TRACK["MGP"], y)
+    to_track(midp, "MGP")
+    tap("BP", midp.bus(midp.drains(), 0, [TRACK["BP"]]))
+    to_line("VREFM", midp.bus(midp.sources(), 1, [TRACK["VREF"]]))
 
-    # code-bit inverters, PMOS halves, on each side of the VDD rail
-    yp3 = yp2 + 5.0
-    supply = yp3 + 1.7
-    yq = supply + 0.7
-    hibp = Mos(s, "pmos", 1, 1, HI_X - 0.405, yp3)
-    lobp = Mos(s, "pmos", 1, 1, LO_X - 0.405, yq)
-    x, y = hibp.gate(HI_X)
-    s.via(x, y, 1, 3, pads=False)
-    s.centred("Metal2", x, y, 0.3, 0.5)
-    x, y = lobp.gate(LO_X, top=True)
-    s.via(x, y, 1, 3, pads=False)
-    s.centred("Metal2", x, y, 0.3, 0.5)
-    s.box("Metal1", hibp.strip(0) - 0.08, yp3 + 1.0, hibp.strip(0) + 0.08, supply)
-    s.box("Metal1", lobp.strip(0) - 0.08, supply, lobp.strip(0) + 0.08, yq)
-    y = hibp.bus([1], 0.5, [HIB_X])
-    s.centred("Via2", HIB_X, y, 0.19, 0.19)
-    hib_top = y + 0.25
-    y = lobp.bus([1], 0.5, [LOB_X])
-    s.centred("Via2", LOB_X, y, 0.19, 0.19)
-    lob_top = y + 0.25
-    s.place("ntap1", {"w": "1u", "l": "1u"}, 2.3, supply - 0.5)
+    # mid gate pull-up, ops beside oph and opl in series
+    y = midp.top + STRAP_GAP
+    oph = Mos.on_track(s, "oph", TRACK["HI"], y)
+    opl = Mos.on_track(s, "opl", TRACK["LO"], y)
+    ops = Mos.on_track(s, "ops", TRACK["SEL"], y)
+    to_track(oph, "HI")
+    to_track(opl, "LO")
+    to_track(ops, "SEL")
+    oph.bus([1], 0, [opl.strip(0)])
+    opl.bus([0], 0)
+    oph.bus([0], 1, [ops.strip(1), TRACK["MGN"]])
+    tap("MGN", ops.bus([1], 1))
+    pmos_top = max(oph.top, opl.top, ops.top)
+
+    # VDD rail and well tap
+    supply = pmos_top + VDD_GAP
+    opl.extend(1, supply)
+    ops.extend(0, supply)
+    s.place("ntap1", {"w": "1u", "l": "1u"}, TAP_X, supply - 0.5)
     lines["VDD rail"] = [supply]
-    height = yq + 2.5
+
+    # code-bit and mid gate inverters, PMOS halves
+    y = supply + VDD_GAP
+    hibp = Mos.on_track(s, "hibp", TRACK["HI"], y)
+    mgp = Mos.on_track(s, "mgp", TRACK["MGN"], y)
+    to_track(hibp, "HI", top=True)
+    to_track(mgp, "MGN", top=True)
+    hibp.extend(0, supply)
+    mgp.extend(0, supply)
+    tap("HIB", hibp.bus([1], 0, [TRACK["HIB"]]))
+    tap("MGP", mgp.bus([1], 1, [TRACK["MGP"]]))
+    height = max(hibp.top, mgp.top) + STRAP + 0.75
 
     # spines
-    spine(BP_X, 0.3, bp_top)
-    spine(HIB_X, top[HIB_X], hib_top)
-    spine(LOB_X, top[LOB_X], lob_top)
-    spine(HI_X, top[HI_X], height)
-    spine(LO_X, top[LO_X], height)
+    reach("HI", height - 0.4)
+    reach("LO", height - 0.4)
+    for net, (low, high) in spans.items():
+        s.box("Metal3", TRACK[net] - 0.15, low - 0.25, TRACK[net] + 0.15, high + 0.25)
     lines["NWell"] = [well, height]
-    lines["pSD"] = [yp1 - 0.3, yp2 + 4.3]
+    lines["pSD"] = [upd.y - 0.3, pmos_top + 0.3]
     return cell, lines, height
 
 
-# ------------------------------------------------------------------------------
-# Top level
-# ------------------------------------------------------------------------------
 def build(unit, path):
     layout = db.Layout()
     layout.dbu = 0.001
@@ -312,7 +393,10 @@ def build(unit, path):
     width, height = (COLUMNS + 2) * pitch, (ROWS + 2) * pitch
     cap = {"w": f"{unit}u", "l": f"{unit}u"}
     dcell, lines, dheight = driver(layout)
-    bundle = {net: BUNDLE_X - BUNDLE_STEP * index for index, net in enumerate(GLOBALS)}
+    band = band_nets()
+    strands = [BUNDLE_X - GROUP_STEP * index for index in range(len(band))]
+    supply_x = strands[-1] - GROUP_STEP - BUNDLE_STEP
+    bundle = {net: supply_x - BUNDLE_STEP * index for index, net in enumerate(SUPPLIES)}
     held = {}
 
     # units and dummies
@@ -406,13 +490,26 @@ def build(unit, path):
 
     # driver rows: A above the array, B below it mirrored
     row_right = (COLUMNS + 1) * pitch
-    for base, sign in ((height + CHANNEL, 1), (-CHANNEL, -1)):
+    names = unit_names()
+    for name, base, sign in (("A", height + CHANNEL, 1), ("B", -CHANNEL, -1)):
         trans = db.DTrans.R0 if sign > 0 else db.DTrans.M0
+        line_y = {}
+        for index, net in enumerate(band):
+            y = base + sign * lines["band"][index]
+            line_y[net] = y
+            s.box("Metal4", strands[-1] - 0.3, y - BAND_WIDTH / 2, row_right, y + BAND_WIDTH / 2)
+            s.centred("Via3", strands[index], y, 0.19, 0.19)
         for position in range(2 * COLUMNS):
             column, side = divmod(position, 2)
             x = (column + 1) * pitch + pitch / 4 + side * pitch / 2 - DRIVER_WIDTH / 2
             top.insert(db.DCellInstArray(dcell.cell_index(), db.DTrans(trans, db.DVector(x, base))))
+            phase = names[name][position] % PHASES
+            s.centred("Via3", x + TRACK["SEL"], line_y[f"SEL{phase}"], 0.19, 0.19)
+            s.centred("Via3", x + TRACK["DRV"], line_y[f"DRV{phase}"], 0.19, 0.19)
+            s.centred("Via3", x + TRACK["DRVB"], line_y[f"DRVB{phase}"], 0.19, 0.19)
         for net, heights in lines.items():
+            if net == "band":
+                continue
             if net in ("NWell", "pSD"):
                 y0, y1 = base + sign * heights[0], base + sign * heights[1]
                 s.box(net, pitch - 1.0, y0, (COLUMNS + 1) * pitch + 1.0, y1)
@@ -423,30 +520,37 @@ def build(unit, path):
                     wire = net.split()[0]
                     s.box("Metal1", bundle[wire] - 0.3, y - 0.2, row_right, y + 0.2)
                     s.via(bundle[wire], y, 1, 3)
+                    if wire == "VSS":
+                        for strand, strand_net in zip(strands, band):
+                            if strand_net == "VSS":
+                                s.via(strand, y, 1, 3)
                 else:
                     s.box("Metal4", bundle[net] - 0.3, y - 0.19, row_right, y + 0.19)
                     s.centred("Via3", bundle[net], y, 0.19, 0.19)
 
-    # global bundle on the left
+    # global bundle on the left, the group lines between VSS shields
     low, high = -CHANNEL - dheight, height + CHANNEL + dheight
     for net, x in bundle.items():
         s.box("Metal3", x - BUNDLE_WIDTH / 2, low, x + BUNDLE_WIDTH / 2, high)
         s.label("Metal3", net, x, low + 0.5)
+    for net, x in zip(band, strands):
+        s.box("Metal3", x - GROUP_WIDTH / 2, low, x + GROUP_WIDTH / 2, high)
+        if net != "VSS":
+            s.label("Metal3", net, x, low + 0.5)
     y = height / 2
     s.box("Metal4", bundle["VSS"] - 0.3, y - 0.5, -RING / 2 + 0.3, y + 0.5)
     s.centred("Via3", bundle["VSS"], y, 0.19, 0.19)
     s.centred("Via4", -RING / 2, y, 0.19, 0.19)
 
     # code inputs at the outer edge of each row
-    names = unit_names()
     for name, base, sign in (("A", height + CHANNEL, 1), ("B", -CHANNEL, -1)):
         for position in range(2 * COLUMNS):
             column, side = divmod(position, 2)
             x = (column + 1) * pitch + pitch / 4 + side * pitch / 2 - DRIVER_WIDTH / 2
             index = names[name][position]
             y = base + sign * (dheight - 0.3)
-            s.label("Metal3", f"HI_{name}{index}", x + HI_X, y)
-            s.label("Metal3", f"LO_{name}{index}", x + LO_X, y)
+            s.label("Metal3", f"HI_{name}{index}", x + TRACK["HI"], y)
+            s.label("Metal3", f"LO_{name}{index}", x + TRACK["LO"], y)
 
     os.makedirs(os.path.dirname(path), exist_ok=True)
     layout.write(path)

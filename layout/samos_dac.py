@@ -46,14 +46,15 @@ PHASES = 4                            # drive groups, unit index mod 4
 GROUP_LINES = ["SEL", "DRV", "DRVB"]
 SUPPLIES = ["HELD", "VSS", "VDD", "VREFP", "VREFM", "VREFN"]
 BUNDLE_X, BUNDLE_STEP, BUNDLE_WIDTH = -4.0, 1.2, 0.6
-GROUP_STEP, GROUP_WIDTH = 0.8, 0.4
+GROUP_STEP, GROUP_WIDTH = 0.7, 0.4
 
 
 def band_nets():
-    """Group lines in band order, each group between two VSS shields."""
+    """Group lines in band order, each between two VSS shields."""
     nets = []
     for phase in range(PHASES):
-        nets += ["VSS"] + [f"{line}{phase}" for line in GROUP_LINES]
+        for line in GROUP_LINES:
+            nets += ["VSS", f"{line}{phase}"]
     return nets + ["VSS"]
 
 
@@ -212,9 +213,10 @@ DEVICES = {
     "mgp":  ("pmos",  2.0, 1, 0.13),
 }
 
-# Metal3 tracks of the driver, x in um; VREF is free for the reference stacks
-TRACK = {"DRVB": 0.3, "HI": 0.9, "DRV": 1.5, "LO": 2.1, "BP": 2.7,
-         "SEL": 3.3, "MGP": 3.9, "MGN": 4.5, "HIB": 5.1, "VREF": 5.7}
+# Metal3 tracks of the driver, x in um; VREF is left for the reference stacks,
+# free of spines. BP runs between the opposite edges of MGP and MGN, away from SEL.
+TRACK = {"DRVB": 0.3, "HI": 0.9, "DRV": 1.5, "LO": 2.1, "VREF": 2.7,
+         "SEL": 3.3, "MGP": 3.9, "BP": 4.5, "MGN": 5.1, "HIB": 5.7}
 LEVELS = [0.25, 0.75, 1.25]           # Metal2 bus heights above a device's lower edge
 STRAP = 0.5                           # gate strap beyond the active edge
 STRAP_GAP = 1.05                      # rows with a gate strap between them
@@ -251,7 +253,7 @@ def driver(layout):
     # Via2 sits where the middle array track lands, to keep clear of its Via2
     s.box("Metal2", 0.3, 0.3, DRIVER_WIDTH - 0.3, 0.7)
     s.centred("Via2", DRIVER_WIDTH / 2, 0.5, 0.19, 0.19)
-    s.box("Metal3", TRACK["BP"] - 0.15, 0.25, DRIVER_WIDTH / 2 + 0.15, 0.75)
+    s.box("Metal3", min(TRACK["BP"], DRIVER_WIDTH / 2) - 0.15, 0.25, max(TRACK["BP"], DRIVER_WIDTH / 2) + 0.15, 0.75)
     reach("BP", 0.5)
     s.place("ptap1", {"w": "0.78u", "l": "0.78u"}, TAP_X, 0.5 - 0.39)
     lines["VSS rail"] = [0.5]
@@ -378,6 +380,7 @@ def driver(layout):
     reach("LO", height - 0.4)
     for net, (low, high) in spans.items():
         s.box("Metal3", TRACK[net] - 0.15, low - 0.25, TRACK[net] + 0.15, high + 0.25)
+    lines["edge"] = [lines["VSS rail"][1], spans["HIB"][1] + 0.25]
     lines["NWell"] = [well, height]
     lines["pSD"] = [upd.y - 0.3, pmos_top + 0.3]
     return cell, lines, height
@@ -507,8 +510,14 @@ def build(unit, path):
             s.centred("Via3", x + TRACK["SEL"], line_y[f"SEL{phase}"], 0.19, 0.19)
             s.centred("Via3", x + TRACK["DRV"], line_y[f"DRV{phase}"], 0.19, 0.19)
             s.centred("Via3", x + TRACK["DRVB"], line_y[f"DRVB{phase}"], 0.19, 0.19)
+        # The first driver's DRVB stub has no HIB track of a neighbour beside it,
+        # so a VSS strip stands in for one and the group lines stay equal.
+        x = pitch + pitch / 4 - DRIVER_WIDTH / 2 + TRACK["HIB"] - DRIVER_WIDTH
+        y0, y1 = base + sign * lines["edge"][0], base + sign * lines["edge"][1]
+        s.box("Metal3", x - 0.15, y0 - sign * 0.25, x + 0.15, y1)
+        s.via(x, y0, 1, 3)
         for net, heights in lines.items():
-            if net == "band":
+            if net in ("band", "edge"):
                 continue
             if net in ("NWell", "pSD"):
                 y0, y1 = base + sign * heights[0], base + sign * heights[1]
@@ -528,7 +537,7 @@ def build(unit, path):
                     s.box("Metal4", bundle[net] - 0.3, y - 0.19, row_right, y + 0.19)
                     s.centred("Via3", bundle[net], y, 0.19, 0.19)
 
-    # global bundle on the left, the group lines between VSS shields
+    # global bundle on the left, each group line between VSS shields
     low, high = -CHANNEL - dheight, height + CHANNEL + dheight
     for net, x in bundle.items():
         s.box("Metal3", x - BUNDLE_WIDTH / 2, low, x + BUNDLE_WIDTH / 2, high)

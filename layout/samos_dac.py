@@ -49,6 +49,45 @@ BUNDLE_X, BUNDLE_STEP, BUNDLE_WIDTH = -4.0, 1.2, 0.6
 GROUP_STEP, GROUP_WIDTH = 0.7, 0.4
 
 
+# ------------------------------------------------------------------------------
+# Unit driver plan
+# ------------------------------------------------------------------------------
+# Every device of samos_dac_unit, named as in its netlist. The rows, buses and
+# straps of the driver are placed from these sizes and the kit cells' outlines,
+# so a new size is one edit here.
+#          cell    W um  fingers  L um
+DEVICES = {
+    "midn": ("nmos", 48.0, 8, 0.13),
+    "midd": ("nmos", 16.0, 4, 0.13),
+    "dnl":  ("nmos",  8.0, 2, 0.13),
+    "dnd":  ("nmos",  8.0, 2, 0.13),
+    "ogs":  ("nmos",  2.0, 1, 0.13),
+    "ogh":  ("nmos",  2.0, 1, 0.13),
+    "ogl":  ("nmos",  2.0, 1, 0.13),
+    "hibn": ("nmos",  0.5, 1, 0.13),
+    "mgn":  ("nmos",  1.0, 1, 0.13),
+    "uph":  ("pmos", 12.0, 4, 0.13),
+    "upd":  ("pmos", 12.0, 4, 0.13),
+    "midp": ("pmos",  8.0, 2, 0.13),
+    "ops":  ("pmos",  4.0, 1, 0.13),
+    "oph":  ("pmos",  1.0, 1, 0.13),
+    "opl":  ("pmos",  1.0, 1, 0.13),
+    "hibp": ("pmos",  1.0, 1, 0.13),
+    "mgp":  ("pmos",  2.0, 1, 0.13),
+}
+
+# Metal3 tracks of the driver, x in um; VREF is left for the reference stacks,
+# free of spines. BP runs between the opposite edges of MGP and MGN, away from SEL.
+TRACK = {"DRVB": 0.3, "HI": 0.9, "DRV": 1.5, "LO": 2.1, "VREF": 2.7,
+         "SEL": 3.3, "MGP": 3.9, "BP": 4.5, "MGN": 5.1, "HIB": 5.7}
+LEVELS = [0.25, 0.75, 1.25]           # Metal2 bus heights above a device's lower edge
+STRAP = 0.5                           # gate strap beyond the active edge
+STRAP_GAP = 1.05                      # rows with a gate strap between them
+VSS_GAP, VDD_GAP = 0.75, 1.0          # row edge to the rail centre
+BAND_PITCH, BAND_WIDTH = 0.6, 0.3     # Metal4 group lines over the driver
+TAP_X = 4.6                           # substrate and well taps
+
+
 def band_nets():
     """Group lines in band order, each between two VSS shields."""
     nets = []
@@ -72,6 +111,7 @@ class Sketch:
         self.layout, self.cell = layout, cell
         self.layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
         self.devices = {}
+        self.straps = []
 
     def box(self, name, x0, y0, x1, y1):
         self.cell.shapes(self.layer[name]).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
@@ -133,7 +173,7 @@ class Mos:
         self.gates = [x + box.center().x for box in outlines(sketch.layout, cell, "GatPoly")]
         assert len(self.strips) == fingers + 1 and len(self.gates) == fingers, name
         assert 0.15 <= x and x + self.width <= DRIVER_WIDTH - 0.15, f"{name} leaves the driver"
-        self.top = y + self.height
+        self.top = y + self.height            # also above any strip stretched to a bus
         sketch.place(kind, params, x, y)
 
     @classmethod
@@ -150,23 +190,32 @@ class Mos:
         """Poly strap across the fingers with one contact at pad_x; returns the contact centre."""
         s = self.sketch
         y = self.top + STRAP if top else self.y - STRAP
-        edge = self.top + 0.18 if top else self.y - 0.18
+        edge = self.y + self.height + 0.18 if top else self.y - 0.18
         for x in self.gates:
             s.box("GatPoly", x - 0.065, edge, x + 0.065, y)
         left = min(self.gates[0] - 0.065, pad_x - 0.15)
         right = max(self.gates[-1] + 0.065, pad_x + 0.15)
+        for other_left, other_right, other_y in s.straps:
+            assert abs(other_y - y) > 0.9 or left > other_right + 0.2 or right < other_left - 0.2, \
+                f"the gate strap of {self.name} runs into another"
+        s.straps.append((left, right, y))
         s.box("GatPoly", left, y - 0.15, right, y + 0.15)
         s.centred("Cont", pad_x, y, 0.16, 0.16)
         s.centred("Metal1", pad_x, y, 0.29, 0.4)
         return pad_x, y
 
     def bus(self, strips, level, reach=()):
-        """Metal2 bus at bus level 0, 1 or 2 over the given strips, stretched to reach."""
+        """Metal2 bus at bus level 0, 1 or 2 over the given strips, stretched to reach.
+
+        On a device too short for the level, the strips are stretched up to the bus.
+        """
         s = self.sketch
-        assert LEVELS[level] + 0.25 <= self.height + 1e-6, f"{self.name} is too short for bus level {level}"
         y = self.y + LEVELS[level]
         xs = [self.strip(index) for index in strips]
         for x in xs:
+            if y + 0.25 > self.y + self.height:
+                s.box("Metal1", x - 0.08, self.y + self.height / 2, x + 0.08, y + 0.145)
+                self.top = max(self.top, y + 0.145)
             s.centred("Metal1", x, y, 0.21, 0.29)
             s.centred("Via1", x, y, 0.19, 0.19)
         span = xs + list(reach)
@@ -191,45 +240,11 @@ class Mos:
 # ------------------------------------------------------------------------------
 # Unit driver
 # ------------------------------------------------------------------------------
-# Every device of samos_dac_unit: kit cell, total width and length in um, fingers.
-# The driver's rows are stacked from these, so a new size is one edit here.
-DEVICES = {
-    "midn": ("nmos", 48.0, 8, 0.13),
-    "midd": ("nmos", 16.0, 4, 0.13),
-    "dnl":  ("nmos",  8.0, 2, 0.13),
-    "dnd":  ("nmos",  8.0, 2, 0.13),
-    "ogs":  ("nmos",  2.0, 1, 0.13),
-    "ogh":  ("nmos",  2.0, 1, 0.13),
-    "ogl":  ("nmos",  2.0, 1, 0.13),
-    "hibn": ("nmos",  0.5, 1, 0.13),
-    "mgn":  ("nmos",  1.0, 1, 0.13),
-    "uph":  ("pmos", 12.0, 4, 0.13),
-    "upd":  ("pmos", 12.0, 4, 0.13),
-    "midp": ("pmos",  8.0, 2, 0.13),
-    "ops":  ("pmos",  4.0, 1, 0.13),
-    "oph":  ("pmos",  1.0, 1, 0.13),
-    "opl":  ("pmos",  1.0, 1, 0.13),
-    "hibp": ("pmos",  1.0, 1, 0.13),
-    "mgp":  ("pmos",  2.0, 1, 0.13),
-}
-
-# Metal3 tracks of the driver, x in um; VREF is left for the reference stacks,
-# free of spines. BP runs between the opposite edges of MGP and MGN, away from SEL.
-TRACK = {"DRVB": 0.3, "HI": 0.9, "DRV": 1.5, "LO": 2.1, "VREF": 2.7,
-         "SEL": 3.3, "MGP": 3.9, "BP": 4.5, "MGN": 5.1, "HIB": 5.7}
-LEVELS = [0.25, 0.75, 1.25]           # Metal2 bus heights above a device's lower edge
-STRAP = 0.5                           # gate strap beyond the active edge
-STRAP_GAP = 1.05                      # rows with a gate strap between them
-VSS_GAP, VDD_GAP = 0.75, 1.0          # row edge to the rail centre
-BAND_PITCH, BAND_WIDTH = 0.6, 0.3     # Metal4 group lines over the driver
-TAP_X = 4.6                           # substrate and well taps
-
-
 def driver(layout):
     """One samos_dac_unit, 6 um wide; returns the cell, its row-wide lines and its height."""
     cell = layout.create_cell("samos_dac_driver")
     s = Sketch(layout, cell)
-    lines = {}                        # (net, y) of Metal4 lines, Metal1 rails and stripes
+    lines = {}                        # local heights of the row-wide lines, rails and stripes
     spans = {}                        # y range of each Metal3 track
 
     def reach(net, *ys):
@@ -306,12 +321,12 @@ def driver(layout):
     y = rail + VSS_GAP
     hibn = Mos.on_track(s, "hibn", TRACK["HI"], y)
     mgn = Mos.on_track(s, "mgn", TRACK["MGN"], y)
-    to_track(hibn, "HI", top=True)
-    to_track(mgn, "MGN", top=True)
     hibn.extend(0, rail)
     mgn.extend(0, rail)
     tap("HIB", hibn.bus([1], 0, [TRACK["HIB"]]))
     tap("MGP", mgn.bus([1], 1, [TRACK["MGP"]]))
+    to_track(hibn, "HI", top=True)
+    to_track(mgn, "MGN", top=True)
 
     # group lines: every stub spans the whole band, so all groups load alike
     band = max(hibn.top, mgn.top) + STRAP + 0.75
@@ -367,12 +382,12 @@ def driver(layout):
     y = supply + VDD_GAP
     hibp = Mos.on_track(s, "hibp", TRACK["HI"], y)
     mgp = Mos.on_track(s, "mgp", TRACK["MGN"], y)
-    to_track(hibp, "HI", top=True)
-    to_track(mgp, "MGN", top=True)
     hibp.extend(0, supply)
     mgp.extend(0, supply)
     tap("HIB", hibp.bus([1], 0, [TRACK["HIB"]]))
     tap("MGP", mgp.bus([1], 1, [TRACK["MGP"]]))
+    to_track(hibp, "HI", top=True)
+    to_track(mgp, "MGN", top=True)
     height = max(hibp.top, mgp.top) + STRAP + 0.75
 
     # spines

@@ -170,7 +170,7 @@ class Mos:
         self.sketch, self.name, self.x, self.y, self.fingers = sketch, name, x, y, fingers
         self.width, self.height = active.width(), active.height()
         self.strips = [x + box.center().x for box in outlines(sketch.layout, cell, "Metal1")]
-        self.gates = [x + box.center().x for box in outlines(sketch.layout, cell, "GatPoly")]
+        self.gates = [(x + box.left, x + box.right) for box in outlines(sketch.layout, cell, "GatPoly")]
         assert len(self.strips) == fingers + 1 and len(self.gates) == fingers, name
         assert 0.15 <= x and x + self.width <= DRIVER_WIDTH - 0.15, f"{name} leaves the driver"
         self.top = y + self.height            # also above any strip stretched to a bus
@@ -180,7 +180,7 @@ class Mos:
     def on_track(cls, sketch, name, track, y):
         """A device whose gates are centred on the track."""
         gates = kit_cell(sketch, name)[1]
-        middle = (gates[0].center().x + gates[-1].center().x) / 2
+        middle = (gates[0].left + gates[-1].right) / 2
         return cls(sketch, name, round(track - middle, 3), y)
 
     def strip(self, index):
@@ -191,10 +191,10 @@ class Mos:
         s = self.sketch
         y = self.top + STRAP if top else self.y - STRAP
         edge = self.y + self.height + 0.18 if top else self.y - 0.18
-        for x in self.gates:
-            s.box("GatPoly", x - 0.065, edge, x + 0.065, y)
-        left = min(self.gates[0] - 0.065, pad_x - 0.15)
-        right = max(self.gates[-1] + 0.065, pad_x + 0.15)
+        for gate_left, gate_right in self.gates:
+            s.box("GatPoly", gate_left, edge, gate_right, y)
+        left = min(self.gates[0][0], pad_x - 0.15)
+        right = max(self.gates[-1][1], pad_x + 0.15)
         for other_left, other_right, other_y in s.straps:
             assert abs(other_y - y) > 0.9 or left > other_right + 0.2 or right < other_left - 0.2, \
                 f"the gate strap of {self.name} runs into another"
@@ -242,6 +242,8 @@ class Mos:
 # ------------------------------------------------------------------------------
 def driver(layout):
     """One samos_dac_unit, 6 um wide; returns the cell, its row-wide lines and its height."""
+    logic = ("ogs", "ogh", "ogl", "hibn", "mgn", "ops", "oph", "opl", "hibp", "mgp")
+    assert all(DEVICES[name][2] == 1 for name in logic), "the logic rows take single-finger devices"
     cell = layout.create_cell("samos_dac_driver")
     s = Sketch(layout, cell)
     lines = {}                        # local heights of the row-wide lines, rails and stripes

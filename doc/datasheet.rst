@@ -144,8 +144,8 @@ Each block is one file in design/.
    * - samos_dac
      - 32 units and CF (cap_cmim 9.6 by 9.6 um) in one common-centroid array
        with a ring of dummies, 32 unit drivers of series switch pairs, a 48 um
-       mid NMOS per unit with a charge-cancelling dummy. Drawn: 142.1 by
-       183.6 um (26090 um2)
+       mid NMOS per unit with a charge-cancelling dummy. Drawn: 156.0 by
+       223.5 um (34866 um2)
      - about 7 uA idle, plus the switching charge
    * - samos_phase
      - phase generator (drive, select, zero-phase delay of rppd and cap_cmim,

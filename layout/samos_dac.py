@@ -392,9 +392,11 @@ def driver(layout):
     to_track(mgp, "MGN", top=True)
     height = max(hibp.top, mgp.top) + STRAP + 0.75
 
-    # spines
+    # spines; MGP runs down near the end of MGN, so that BP between them couples
+    # to both alike
     reach("HI", height - 0.4)
     reach("LO", height - 0.4)
+    reach("MGP", spans["MGN"][0] + 1.4)
     for net, (low, high) in spans.items():
         s.box("Metal3", TRACK[net] - 0.15, low - 0.25, TRACK[net] + 0.15, high + 0.25)
     lines["edge"] = [lines["VSS rail"][1], spans["HIB"][1] + 0.25]

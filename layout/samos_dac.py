@@ -52,28 +52,28 @@ GROUP_STEP, GROUP_WIDTH = 0.7, 0.4
 # ------------------------------------------------------------------------------
 # Unit driver plan
 # ------------------------------------------------------------------------------
-# Every device of samos_dac_unit, named as in its netlist. The rows, buses and
-# straps of the driver are placed from these sizes and the kit cells' outlines,
-# so a new size is one edit here.
-#          cell    W um  fingers  L um
+# Every device of samos_dac_unit, named as in its netlist, with its total width,
+# fingers (ng) and length. The rows, buses and straps of the driver are placed
+# from these sizes and the kit cells' outlines, so a new size is one edit here.
+#              cell     W um  ng  L um
 DEVICES = {
-    "midn": ("nmos", 48.0, 8, 0.13),
-    "midd": ("nmos", 16.0, 4, 0.13),
-    "dnl":  ("nmos",  8.0, 2, 0.13),
-    "dnd":  ("nmos",  8.0, 2, 0.13),
-    "ogs":  ("nmos",  2.0, 1, 0.13),
-    "ogh":  ("nmos",  2.0, 1, 0.13),
-    "ogl":  ("nmos",  2.0, 1, 0.13),
-    "hibn": ("nmos",  0.5, 1, 0.13),
-    "mgn":  ("nmos",  1.0, 1, 0.13),
-    "uph":  ("pmos", 12.0, 4, 0.13),
-    "upd":  ("pmos", 12.0, 4, 0.13),
-    "midp": ("pmos",  8.0, 2, 0.13),
-    "ops":  ("pmos",  4.0, 1, 0.13),
-    "oph":  ("pmos",  1.0, 1, 0.13),
-    "opl":  ("pmos",  1.0, 1, 0.13),
-    "hibp": ("pmos",  1.0, 1, 0.13),
-    "mgp":  ("pmos",  2.0, 1, 0.13),
+    "midn": ("nmos",  48.0,  8, 0.13),
+    "midd": ("nmos",  16.0,  4, 0.13),
+    "dnl":  ("nmos",   8.0,  2, 0.13),
+    "dnd":  ("nmos",   8.0,  2, 0.13),
+    "ogs":  ("nmos",   2.0,  1, 0.13),
+    "ogh":  ("nmos",   2.0,  1, 0.13),
+    "ogl":  ("nmos",   2.0,  1, 0.13),
+    "hibn": ("nmos",   0.5,  1, 0.13),
+    "mgn":  ("nmos",   1.0,  1, 0.13),
+    "uph":  ("pmos",  12.0,  4, 0.13),
+    "upd":  ("pmos",  12.0,  4, 0.13),
+    "midp": ("pmos",   8.0,  2, 0.13),
+    "ops":  ("pmos",   4.0,  1, 0.13),
+    "oph":  ("pmos",   1.0,  1, 0.13),
+    "opl":  ("pmos",   1.0,  1, 0.13),
+    "hibp": ("pmos",   1.0,  1, 0.13),
+    "mgp":  ("pmos",   2.0,  1, 0.13),
 }
 
 # Metal3 tracks of the driver, x in um; VREF is left for the reference stacks,

@@ -266,11 +266,13 @@ def driver(layout):
         s.via(TRACK[track], y, 2, 4)
         lines.setdefault(net, []).append(y)
 
-    # bottom-plate bar over the lower VSS rail and its substrate tap; the bar's
-    # Via2 sits where the middle array track lands, to keep clear of its Via2
+    # bottom-plate bar over the lower VSS rail
+    # The bar's Via2 sits where the middle array track lands, so that it merges
+    # with that track's own Via2 instead of crowding it.
+    middle = DRIVER_WIDTH / 2
     s.box("Metal2", 0.3, 0.3, DRIVER_WIDTH - 0.3, 0.7)
-    s.centred("Via2", DRIVER_WIDTH / 2, 0.5, 0.19, 0.19)
-    s.box("Metal3", min(TRACK["BP"], DRIVER_WIDTH / 2) - 0.15, 0.25, max(TRACK["BP"], DRIVER_WIDTH / 2) + 0.15, 0.75)
+    s.centred("Via2", middle, 0.5, 0.19, 0.19)
+    s.box("Metal3", min(TRACK["BP"], middle) - 0.15, 0.25, max(TRACK["BP"], middle) + 0.15, 0.75)
     reach("BP", 0.5)
     s.place("ptap1", {"w": "0.78u", "l": "0.78u"}, TAP_X, 0.5 - 0.39)
     lines["VSS rail"] = [0.5]

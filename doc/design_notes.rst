@@ -302,6 +302,25 @@ benches.
        and so did KLU on the merged netlist.
      - The merged netlist, above. The samos_dac configuration then passed at
        every corner.
+   * - In the first extraction of the four-group driver, each DRV line coupled
+       64 fF to its own SEL and DRVB lines, and each SEL stub 3.4 fF to its
+       unit's bottom plate.
+     - The group lines ran side by side in the driver band and the left-hand
+       bundle, and the SEL stub ran on the track beside the BP spine.
+     - A VSS shield runs between every two group lines, in the band and in the
+       bundle, and BP runs between the unit's own MGP and MGN spines, whose
+       edges are opposite. Each group line now couples to VSS alone, and a
+       plate sees 0.03 fF of its SEL and 7.01 and 7.03 fF of MGN and MGP.
+   * - DRVB0 carried 1.6 % less capacitance than the other DRVB lines.
+     - The DRVB stub of each driver lies beside the HIB spine of its left
+       neighbour, and the first driver of each row, a group 0 unit, has none.
+     - A VSS strip stands beside that stub. The twelve group lines now agree
+       within 0.2 % for each kind.
+   * - The Via2 of the bottom-plate spine on the landing bar came 0.3 um from
+       the Via2 of the array track where that track landed at the bar's middle.
+     - The spine's track moved off the bar's centre.
+     - The bar's Via2 stays at the centre, where it merges with that track's,
+       and a Metal3 strap joins it to the spine.
 
 5. Pulse area
 =============

@@ -27,6 +27,10 @@ DOWN_STEP = model.VREFM - model.VREFN
 DRIVEN = 0.25
 FLOAT_END = 0.10
 
+# SUM's level once the reset has let go: its gate's edge injects charge while
+# PH_ZERO crosses mid-supply, and the mid gates, the next edge, follow 3 ns later.
+QUIET = 2e-9
+
 
 class AreasError(Exception):
     """The record or the netlist cannot give the split."""
@@ -133,7 +137,7 @@ def split(table, vdd, capacitances):
 
         # SUM on the linear capacitance
         gate = abs(float(waveform.value_at(time, table["gate"], window[0])))
-        rest_level = waveform.value_at(time, table["sum"], window[0])
+        rest_level = waveform.value_at(time, table["sum"], window[0] + QUIET)
         summing = (linear + gate) / feedback * waveform.integral(time, table["sum"] - rest_level, *window)
 
         # bottom plates

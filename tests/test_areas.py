@@ -24,6 +24,8 @@ DIP = ([0, 9, 10, 13, 15], [0, 0, 1, 1, 0])
 IDLE = ([0, 20, 30, 40], [0, 0, 1, 0])
 SUM = ([0, 15, 25, 45], [0, 0, 1, 0])
 REST = ([0, 300, 305, 310], [0, 0, 1, 0])
+KICK = ([0, 7, 8, 9], [0, 0, 1, 0])      # the reset gate's charge while PH_ZERO falls
+OPENING_NS = 8
 
 
 def pulse(end):
@@ -48,10 +50,10 @@ class Record:
     """
 
     def __init__(self, up_end=252, down_end=252, dip=-0.013, idle=lambda code: 0.0,
-                 summing=lambda code: -0.01 * code, rest=lambda code: 0.0, stuck=None):
+                 summing=lambda code: -0.01 * code, rest=lambda code: 0.0, kick=lambda code: 0.0, stuck=None):
         self.codes = [0, 0, 0, 0] + list(levels.CODES) + [0, 0, 0]
         self.up, self.down, self.dip = pulse(up_end), pulse(down_end), dip
-        self.idle, self.summing, self.rest, self.stuck = idle, summing, rest, stuck
+        self.idle, self.summing, self.rest, self.kick, self.stuck = idle, summing, rest, kick, stuck
 
     def table(self):
         nanoseconds = np.arange((len(self.codes) + 1) * PERIOD_NS + 1)
@@ -69,6 +71,7 @@ class Record:
         for bit in range(4):
             table[f"applied{bit}"] = np.where((code % 16 >> bit) & 1, VDD, 0.0)
         summing = shape(SUM, np.array([self.summing(value) for value in code]))
+        summing = summing + shape(KICK, np.array([self.kick(value) for value in code]))
         table["sum"] = SUM_REST + summing
         held = VCM + SUM_GAIN * summing + shape(REST, np.array([self.rest(value) for value in code]) / 5e-9)
         idle = shape(IDLE, np.array([self.idle(value) for value in code]))
@@ -93,7 +96,8 @@ class Record:
         dip = polyline_area(DIP) * self.dip
         driven = -SHARE * (max(code, 0) * (up + dip) + max(-code, 0) * (down + dip))
         idle = -SHARE * (32 - abs(code)) * polyline_area(IDLE) * self.idle(code)
-        summing = SUM_GAIN * polyline_area(SUM) * self.summing(code)
+        kick = (polyline_area(KICK) - polyline_area(KICK, OPENING_NS)) * self.kick(code)
+        summing = SUM_GAIN * (polyline_area(SUM) * self.summing(code) + kick)
         return tuple(value * 1e-9 for value in (driven, idle, summing)) + (self.rest(code),)
 
     def float_mvns(self):
@@ -131,6 +135,13 @@ def test_each_term_is_recovered():
         assert found[code].summing == pytest.approx(summing, rel=1e-9, abs=1e-21)
         assert found[code].rest == pytest.approx(rest, rel=1e-6, abs=1e-19)
         assert found[code].gate == pytest.approx(GATE)
+
+
+def test_sum_is_referred_to_its_level_after_the_reset_has_let_go():
+    record = Record(kick=lambda code: 1e-3 * (code % 3))
+    found = areas.split(record.table(), VDD, capacitances())
+    for code in levels.CODES:
+        assert found[code].summing == pytest.approx(record.expected(code)[2], rel=1e-9, abs=1e-21)
 
 
 def test_the_plates_drive_held_down_for_a_positive_code():

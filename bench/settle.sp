@@ -23,7 +23,7 @@
 .csparam periods=12
 
 .control
-save v(clk) v(xsamos.held) v(xsamos.drv) v(xsamos.sum) v(xsamos.selb) v(xsamos.ph_zero) v(vcm) v(vrefm) v(odd) v(applied0) v(applied1) v(applied2) v(applied3)
+save v(clk) v(xsamos.held) v(xsamos.drv0) v(xsamos.sum) v(xsamos.sel3) v(xsamos.ph_zero) v(vcm) v(vrefm) v(odd) v(applied0) v(applied1) v(applied2) v(applied3)
 + v(xsamos.xdac.bp_a0) v(xsamos.xdac.bp_a1) v(xsamos.xdac.bp_a2) v(xsamos.xdac.bp_a3) v(xsamos.xdac.bp_a4) v(xsamos.xdac.bp_a5) v(xsamos.xdac.bp_a6) v(xsamos.xdac.bp_a7)
 + v(xsamos.xdac.bp_a8) v(xsamos.xdac.bp_a9) v(xsamos.xdac.bp_a10) v(xsamos.xdac.bp_a11) v(xsamos.xdac.bp_a12) v(xsamos.xdac.bp_a13) v(xsamos.xdac.bp_a14) v(xsamos.xdac.bp_a15)
 + v(xsamos.xdac.bp_b0) v(xsamos.xdac.bp_b1) v(xsamos.xdac.bp_b2) v(xsamos.xdac.bp_b3) v(xsamos.xdac.bp_b4) v(xsamos.xdac.bp_b5) v(xsamos.xdac.bp_b6) v(xsamos.xdac.bp_b7)
@@ -39,7 +39,7 @@ run
 let clk = v(clk)
 let held = v(xsamos.held)
 let vcm = v(vcm)
-let drv = v(xsamos.drv)
+let drv = v(xsamos.drv0)
 let vrefm = v(vrefm)
 foreach unit a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 a13 a14 a15
   let bp_$unit = v(xsamos.xdac.bp_$unit)
@@ -95,8 +95,8 @@ while number le $periods
   let drive_edge = -1
   let return_edge = -1
   let zero_edge = -1
-  meas tran drive_edge when v(xsamos.drv)=$threshold rise=1 td=$&clk_rise
-  meas tran return_edge when v(xsamos.selb)=$threshold rise=1 td=$&clk_fall
+  meas tran drive_edge when v(xsamos.drv0)=$threshold rise=1 td=$&clk_rise
+  meas tran return_edge when v(xsamos.sel3)=$threshold fall=1 td=$&clk_fall
   meas tran zero_edge when v(xsamos.ph_zero)=$threshold rise=1 td=$&clk_fall
   if clk_fall lt 0 or clk_fall gt clk_next
     echo "Error: period $&number has no falling CLK edge"
@@ -104,12 +104,12 @@ while number le $periods
     break
   end
   if drive_edge lt 0 or drive_edge gt clk_fall
-    echo "Error: period $&number has no DRV edge in its drive phase"
+    echo "Error: period $&number has no DRV0 edge in its drive phase"
     let failures = failures + 1
     break
   end
   if return_edge lt 0 or return_edge gt clk_next
-    echo "Error: period $&number has no SELB edge in its return phase"
+    echo "Error: period $&number has no SEL3 edge in its return phase"
     let failures = failures + 1
     break
   end

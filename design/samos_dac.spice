@@ -10,7 +10,8 @@
 * The mid gate returns the plate to VREFM while SEL is low. A gate of the
 * unit's own opens it only while SEL is high and the unit is selected, so an
 * idle unit stays on VREFM through its mid gate for the whole conversion.
-* SEL spans DRV by 3 ns on both edges.
+* SEL spans DRV by one delay of the phase generator, at least 3 ns, on both
+* edges.
 .subckt samos_dac_unit HI LO SEL DRV DRVB BP VREFP VREFM VREFN VDD VSS
 
 * code bit complement
@@ -18,27 +19,32 @@ xhibn hib HI VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1
 xhibp hib HI VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * mid gate control, mgn = not (SEL and (HI or LO)), mgp its complement
-xogs  mgn  SEL  ogm   VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ series pull-down sets the opening edge
-xogh  ogm  HI   VSS   VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xogl  ogm  LO   VSS   VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xops  mgn  SEL  VDD   VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ sets the return edge alone
-xoph  mgn  HI   opm   VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ static hold of an idle unit
+xogs  mgn  SEL  ogm   VSS sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u  $ fast opening edge; one finger, as the drawn logic rows take
+xogh  ogm  HI   VSS   VSS sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xogl  ogm  LO   VSS   VSS sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xops  mgn  SEL  VDD   VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ sets the return edge alone
+xoph  mgn  HI   opm   VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u              $ static hold of an idle unit
 xopl  opm  LO   VDD   VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmgn  mgp  mgn  VSS   VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmgp  mgp  mgn  VDD   VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmgn  mgp  mgn  VSS   VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u              $ opens the mid PMOS soon after the NMOS at the return
+xmgp  mgp  mgn  VDD   VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * drive to VREFP and VREFN
 * The globally gated devices sit on the reference side, so that their gate
 * edges reach only the plates of the selected units.
 xuph  BP   hib  upm   VDD sg13_lv_pmos w=12u ng=4 l=0.13u as=3.18p ad=2.28p ps=20.12u pd=13.52u  $ with xupd 550 Ohm at slow_hot
 xupd  upm  DRVB VREFP VDD sg13_lv_pmos w=12u ng=4 l=0.13u as=3.18p ad=2.28p ps=20.12u pd=13.52u
-xdnl  BP   LO   dnm   VSS sg13_lv_nmos w=8u ng=2 l=0.13u as=2.72p ad=1.52p ps=17.36u pd=8.76u     $ with xdnd 270 Ohm at slow_hot, wide to match the up path's injected charge
-xdnd  dnm  DRV  VREFN VSS sg13_lv_nmos w=8u ng=2 l=0.13u as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xdnl  BP   LO   dnm   VSS sg13_lv_nmos w=15u ng=2 l=0.13u as=5.1p ad=2.85p ps=31.36u pd=15.76u    $ xdnd charge at the end of the drive matches that of xupd
+xdnd  dnm  DRV  VREFN VSS sg13_lv_nmos w=15u ng=2 l=0.13u as=5.1p ad=2.85p ps=31.36u pd=15.76u
 
 * return to VREFM
-xmidn BP   mgn  VREFM VSS sg13_lv_nmos w=48u ng=8 l=0.13u as=10.92p ad=9.12p ps=63.64u pd=51.04u  $ 640 Ohm at slow_cold, VGS only 0.58 V there
-xmidp BP   mgp  VREFM VDD sg13_lv_pmos w=8u ng=2 l=0.13u as=2.72p ad=1.52p ps=17.36u pd=8.76u     $ helps at typ and fast, nearly off at slow_cold
-xmidd BP   mgp  BP    VSS sg13_lv_nmos w=16u ng=4 l=0.13u as=4.24p ad=3.04p ps=26.12u pd=17.52u  $ dummy sized at typ to take back the mid NMOS charge from a floating plate
+* The NMOS returns a plate from VREFN and the PMOS one from VREFP. While a
+* selected plate floats between its mid gate opening and its driver closing,
+* the falling mgn leaves the mid NMOS charge on it and the rising mgp the mid
+* PMOS and dummy charges; the dummy's width sets their sum, which shows as a
+* difference of the up and down areas (design notes, section 5).
+xmidn BP   mgn  VREFM VSS sg13_lv_nmos w=32u ng=8 l=0.13u as=7.28p ad=6.08p ps=43.64u pd=35.04u   $ VGS of VDD from VREFN
+xmidp BP   mgp  VREFM VDD sg13_lv_pmos w=26.4u ng=6 l=0.13u as=6.336p ad=5.016p ps=38.08u pd=28.68u  $ VSG of 1 V from VREFP; wide, so that an up plate returns about as fast at 1.08 V, where the NMOS helps little
+xmidd BP   mgp  BP    VSS sg13_lv_nmos w=2.2u ng=2 l=0.13u as=0.748p ad=0.418p ps=5.76u pd=2.96u     $ set on the extracted array: up and down areas agree at typ, slow_cold and fast_cold
 .ends samos_dac_unit
 
 * ------------------------------------------------------------------------------

@@ -32,10 +32,28 @@ xc   rc  VSS cap_cmim w=10u l=10u                  $ 150 fF
 xout rc  Y   VDD VSS samos_phase_inv wn=0.3u wp=0.6u l=0.5u   $ long L limits crowbar on the slow edge
 .ends samos_phase_delay
 
+* Non-inverting group step. Each edge crosses one RC section falling and the
+* other rising, so the step is the same on both edges and a group keeps the
+* pulse width of group 0 whatever the threshold of the slow inverters.
+.subckt samos_phase_step A Y VDD VSS
+xin  A   n1  VDD VSS samos_phase_inv
+xr1  n1  r1  VSS rppd w=0.5u l=14u                  $ 7 kOhm; with the inverters the step is 2.6 ns at typ
+xc1  r1  VSS cap_cmim w=10u l=10u                  $ 150 fF
+xth1 r1  n2  VDD VSS samos_phase_inv             $ short L, since long-L stages in series stopped the operating point at slow_cold
+xi2  n2  n3  VDD VSS samos_phase_inv
+xi3  n3  n4  VDD VSS samos_phase_inv
+xr2  n4  r2  VSS rppd w=0.5u l=14u
+xc2  r2  VSS cap_cmim w=10u l=10u
+xth2 r2  n5  VDD VSS samos_phase_inv
+xout n5  Y   VDD VSS samos_phase_inv
+.ends samos_phase_step
+
 * ------------------------------------------------------------------------------
 * Phase generator
 * ------------------------------------------------------------------------------
-.subckt samos_phase VDD VSS CLK SEL SELB DRV DRVB PH_ZERO PH_ZERO_B LOGIC_CLK
+.subckt samos_phase VDD VSS CLK SEL0 SEL1 SEL2 SEL3 DRV0 DRV1 DRV2 DRV3 DRVB0 DRVB1 DRVB2 DRVB3
++ PH_ZERO PH_ZERO_B LOGIC_CLK
+
 
 * clock input
 xckin  CLK ckb  VDD VSS samos_phase_inv
@@ -43,11 +61,11 @@ xckbuf ckb ck   VDD VSS samos_phase_inv wn=1u wp=2u
 
 * zero-phase delay
 * X is pulled up as CLK rises and falls through the resistor after CLK falls,
-* so the reset closes about 120 ns after the falling edge and opens at once
+* so the reset closes about 127 ns after the falling edge (typ) and opens at once
 * after the rising edge.
 xzp    zx  ckb VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ charges 1.35 pF in about 3 ns
 xzn    zr  ckb VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ far below the resistor
-xzr    zx  zr  VSS rppd w=0.5u l=220u              $ 112 kOhm, about 122 ns to the inverter threshold at typ
+xzr    zx  zr  VSS rppd w=0.5u l=226u              $ 115 kOhm: 90 ns of return after the last group at fast_cold, 60 ns closed at slow_hot
 xzc    zx  VSS cap_cmim w=30u l=30u                $ 1.35 pF
 xzs1   zx  zxb VDD VSS samos_phase_inv wn=0.3u wp=1.2u l=1u      $ long L limits crowbar on the slow ramp, wide P centres the threshold
 xzs2   zxb zd  VDD VSS samos_phase_inv
@@ -55,39 +73,37 @@ xzs3   zd  zdb VDD VSS samos_phase_inv
 xzs4   zd  PH_ZERO   VDD VSS samos_phase_inv wn=2u wp=4u          $ drives the reset NMOS
 xzs5   zdb PH_ZERO_B VDD VSS samos_phase_inv wn=2u wp=4u          $ drives the reset PMOS
 
-* drive and select with 3 ns between edges
+* group 0 select and drive with 3 ns between edges
 xdz    zd     zopen  VDD VSS samos_phase_delay
-xdsel  selr   seld   VDD VSS samos_phase_delay
-xddrv  drvr   drvd   VDD VSS samos_phase_delay
+xdsel  sel0r  seld   VDD VSS samos_phase_delay
+xddrv  drv0r  drvd   VDD VSS samos_phase_delay
 xsa    ck     zopen  sela   VDD VSS samos_phase_nand2
 xsb    drvd   holdb  VDD VSS samos_phase_inv
-xsc    sela   holdb  selr   VDD VSS samos_phase_nand2
+xsc    sela   holdb  sel0r  VDD VSS samos_phase_nand2
 xda    ck     seld   drvn   VDD VSS samos_phase_nand2
-xdr    drvn   drvr   VDD VSS samos_phase_inv
+xdr    drvn   drv0r  VDD VSS samos_phase_inv
 
-* global drive lines; DRVB trails DRV, and SEL trails SELB so that the mid PMOS
-* and the dummy switch after the mid NMOS has let go of a floating plate
-xs1    selr   s1     VDD VSS samos_phase_inv wn=1u wp=2u
-xs2    s1     s2     VDD VSS samos_phase_inv wn=2u wp=4u
-xs3    s2     s3     VDD VSS samos_phase_inv wn=1u wp=2u
-xselb  s2     SELB   VDD VSS samos_phase_inv wn=8u wp=16u         $ 32 mid NMOS gates, about 1.9 pF
-xsel   s3     SEL    VDD VSS samos_phase_inv wn=8u wp=16u         $ 32 mid PMOS and dummy gates, about 1.5 pF
-xd1    drvr   d1     VDD VSS samos_phase_inv wn=1u wp=2u
-xd2    d1     d2     VDD VSS samos_phase_inv wn=1u wp=2u
-xdrvb  d2     DRVB   VDD VSS samos_phase_inv wn=4u wp=8u          $ 32 up PMOS gates, about 0.5 pF
-xdrv   d1     DRV    VDD VSS samos_phase_inv wn=2u wp=4u          $ 32 down NMOS gates, about 0.2 pF
+* groups 1 to 3, each one step behind the one before on both edges
+xss1   sel0r  sel1r  VDD VSS samos_phase_step
+xss2   sel1r  sel2r  VDD VSS samos_phase_step
+xss3   sel2r  sel3r  VDD VSS samos_phase_step
+xds1   drv0r  drv1r  VDD VSS samos_phase_step
+xds2   drv1r  drv2r  VDD VSS samos_phase_step
+xds3   drv2r  drv3r  VDD VSS samos_phase_step
 
-* rotator clock, 3 ns after the mid gates close
-xla    selr   ck     lclkb  VDD VSS samos_phase_nor2
+* group line drivers
+xlines0 sel0r drv0r SEL0 DRV0 DRVB0 VDD VSS samos_phase_lines
+xlines1 sel1r drv1r SEL1 DRV1 DRVB1 VDD VSS samos_phase_lines
+xlines2 sel2r drv2r SEL2 DRV2 DRVB2 VDD VSS samos_phase_lines
+xlines3 sel3r drv3r SEL3 DRV3 DRVB3 VDD VSS samos_phase_lines
+
+* rotator clock, 3 ns after the mid gates of group 3 close
+xla    sel3r  ck     lclkb  VDD VSS samos_phase_nor2
 xld    lclkb  lclkd  VDD VSS samos_phase_delay
 xlbuf1 lclkd  lclkdb VDD VSS samos_phase_inv
 xlbuf2 lclkdb LOGIC_CLK VDD VSS samos_phase_inv wn=1u wp=2u
 
 * wiring
-xw_sel    SEL       VSS cparasitic c=80f
-xw_selb   SELB      VSS cparasitic c=80f
-xw_drv    DRV       VSS cparasitic c=80f
-xw_drvb   DRVB      VSS cparasitic c=80f
 xw_zero   PH_ZERO   VSS cparasitic c=30f
 xw_zerob  PH_ZERO_B VSS cparasitic c=30f
 xw_logic  LOGIC_CLK VSS cparasitic c=40f   $ route to the encoder
@@ -97,3 +113,21 @@ xdecap0 VDD VSS cap_cmim w=58u l=58u                $ 5 pF, holds VDD through th
 xdecap1 VDD VSS cap_cmim w=58u l=58u                $ 5 pF
 .ends samos_phase
 
+* ------------------------------------------------------------------------------
+* Line drivers of one group
+* ------------------------------------------------------------------------------
+* Each group's lines reach the eight units of that group. The wiring named here
+* is the route to the array; the drawn group lines inside it are in the
+* extracted array.
+.subckt samos_phase_lines SELR DRVR SEL DRV DRVB VDD VSS
+xs1    SELR   s1     VDD VSS samos_phase_inv wn=1u wp=2u
+xsel   s1     SEL    VDD VSS samos_phase_inv wn=2u wp=4u          $ 8 units' mid gate controls, about 0.2 pF, and the drawn line, 0.22 pF
+xd1    DRVR   d1     VDD VSS samos_phase_inv wn=1u wp=2u
+xdrv   d1     DRV    VDD VSS samos_phase_inv wn=4u wp=8u          $ 8 down NMOS gates, about 0.2 pF, and the drawn line
+xdb1   DRVR   db1    VDD VSS samos_phase_inv wn=1u wp=2u
+xdb2   db1    db2    VDD VSS samos_phase_inv wn=1u wp=2u
+xdrvb  db2    DRVB   VDD VSS samos_phase_inv wn=4u wp=8u          $ 8 up PMOS gates, about 0.15 pF, and the drawn line
+xw_sel  SEL   VSS cparasitic c=40f
+xw_drv  DRV   VSS cparasitic c=40f
+xw_drvb DRVB  VSS cparasitic c=40f
+.ends samos_phase_lines

@@ -54,9 +54,11 @@ vreset rst_source 0 pwl(0 {vdd} 50n {vdd} 51n 0 200n 0 201n {vdd})
 * converges. Three aids keep the steps short there:
 * - a longest step of max_step, which each deck passes to .tran;
 * - breakpoints where the delayed edges fall at any corner, so that a step
-*   restarts at first order there: 1 ns apart over the 52 ns after CLK rises
-*   and over the 44 ns after it falls, which take in the last unit group's
-*   edges at slow_cold and slow_hot (2 ns after a rise stopped the headroom
+*   restarts at first order there: 0.5 ns apart over the 20 ns after CLK
+*   rises (1 ns stopped the headroom record at fast_cold at the mid gates'
+*   opening, 6.4 ns after a rise), then 1 ns apart to 52 ns, and 1 ns apart
+*   over the 44 ns after it falls, which take in the last unit group's
+*   edges at every corner (2 ns after a rise stopped the headroom
 *   record at fast_cold 11 ns after a rise; 2 ns after a fall stopped three of
 *   the eight mismatch samples of the inl bench at the mid gates' return edge,
 *   and the settle record at slow_cold 19 ns after a fall). The points that
@@ -66,7 +68,7 @@ vreset rst_source 0 pwl(0 {vdd} 50n {vdd} 51n 0 200n 0 201n {vdd})
 *   for XSPICE); 14 stopped one mismatch sample of the inl bench.
 * The source drives only its own resistor.
 .param max_step=2n
-vbreak break 0 pwl(0n 0 1n 1 2n 0 3n 1 4n 0 5n 1 6n 0 7n 1 8n 0 9n 1 10n 0 11n 1 12n 0 13n 1 14n 0 15n 1 16n 0 17n 1 18n 0 19n 1 20n 0 21n 1 22n 0 23n 1 24n 0 25n 1 26n 0 27n 1 28n 0 29n 1 30n 0 31n 1 32n 0 33n 1 34n 0 35n 1 36n 0 37n 1 38n 0 39n 1 40n 0 41n 1 42n 0 43n 1 44n 0 45n 1 46n 0 47n 1 48n 0 49n 1 50n 0 51n 1 52n 0 250n 0 251n 1 252n 0 253n 1 254n 0 255n 1 256n 0 257n 1 258n 0 259n 1 260n 0 261n 1 262n 0 263n 1 264n 0 265n 1 266n 0 267n 1 268n 0 269n 1 270n 0 271n 1 272n 0 273n 1 274n 0 275n 1 276n 0 277n 1 278n 0 279n 1 280n 0 281n 1 282n 0 283n 1 284n 0 285n 1 286n 0 287n 1 288n 0 289n 1 290n 0 291n 1 292n 0 293n 1 294n 0 500n 0) r=0 td={clock_start}
+vbreak break 0 pwl(0n 0 0.5n 1 1n 0 1.5n 1 2n 0 2.5n 1 3n 0 3.5n 1 4n 0 4.5n 1 5n 0 5.5n 1 6n 0 6.5n 1 7n 0 7.5n 1 8n 0 8.5n 1 9n 0 9.5n 1 10n 0 10.5n 1 11n 0 11.5n 1 12n 0 12.5n 1 13n 0 13.5n 1 14n 0 14.5n 1 15n 0 15.5n 1 16n 0 16.5n 1 17n 0 17.5n 1 18n 0 18.5n 1 19n 0 19.5n 1 20n 0 21n 1 22n 0 23n 1 24n 0 25n 1 26n 0 27n 1 28n 0 29n 1 30n 0 31n 1 32n 0 33n 1 34n 0 35n 1 36n 0 37n 1 38n 0 39n 1 40n 0 41n 1 42n 0 43n 1 44n 0 45n 1 46n 0 47n 1 48n 0 49n 1 50n 0 51n 1 52n 0 250n 0 251n 1 252n 0 253n 1 254n 0 255n 1 256n 0 257n 1 258n 0 259n 1 260n 0 261n 1 262n 0 263n 1 264n 0 265n 1 266n 0 267n 1 268n 0 269n 1 270n 0 271n 1 272n 0 273n 1 274n 0 275n 1 276n 0 277n 1 278n 0 279n 1 280n 0 281n 1 282n 0 283n 1 284n 0 285n 1 286n 0 287n 1 288n 0 289n 1 290n 0 291n 1 292n 0 293n 1 294n 0 500n 0) r=0 td={clock_start}
 rbreak break 0 1k
 
 * Gear integration, because trapezoidal steps ring on the stiff nodes inside

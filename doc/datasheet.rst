@@ -26,7 +26,7 @@ The block diagram shows the signal path.
    code[3:0] -> samos_rotator -hi/lo x64-> samos_dac --SUM--+--> samos_charge_amp --HELD--> samos_filter --> OUT
      clocked by LOGIC_CLK                 | 32 Cu + CF    |    (samos_reset across CF)      (MFB, gain -2)
                                           +-- CF to HELD -+
-   CLK -> samos_phase -> SEL SELB DRV DRVB, PH_ZERO, LOGIC_CLK
+   CLK -> samos_phase -> SEL0..3 DRV0..3 DRVB0..3 (four unit groups), PH_ZERO, LOGIC_CLK
    samos_bias -> IBIAS_CA, IBIAS_FILTER
 
 2. Ports
@@ -103,7 +103,10 @@ The corners of sign-off are the following.
 =========
 
 One conversion is one 500 ns clock period. The phase generator samos_phase
-derives every edge from CLK, each at least 3 ns after the one before it.
+derives every edge from CLK, each at least 3 ns after the one before it within
+a unit group. The four unit groups (unit index mod 4) follow one another by
+2.6 ns at typ on both edges, so that the SUM step is spread over four smaller
+steps.
 
 .. list-table::
    :header-rows: 1
@@ -113,12 +116,13 @@ derives every edge from CLK, each at least 3 ns after the one before it.
      - Reset
      - Selected units
    * - drive
-     - CLK rises. The reset opens, then the mid gates of the selected units, then
-       their drivers.
+     - CLK rises. The reset opens, then, group by group, the mid gates of the
+       selected units and then their drivers; idle units stay on VREFM.
      - open
      - VREFP (positive codes) or VREFN (negative codes)
    * - return
-     - CLK falls. The drivers turn off, then the mid gates close and LOGIC_CLK rises.
+     - CLK falls. Group by group the drivers turn off and the mid gates close;
+       LOGIC_CLK rises after the last group's.
      - open
      - VREFM
    * - zero
@@ -143,12 +147,15 @@ Each block is one file in design/.
      - Supply current at typ
    * - samos_dac
      - 32 units and CF (cap_cmim 9.6 by 9.6 um) in one common-centroid array
-       with a ring of dummies, 32 unit drivers of series switch pairs, a 48 um
-       mid NMOS per unit with a charge-cancelling dummy. Drawn: 156.0 by
-       223.5 um (34866 um2)
+       with a ring of dummies, 32 unit drivers of 17 devices each: series
+       switch pairs to VREFP and VREFN, a 32 um mid NMOS and a 26.4 um mid
+       PMOS opened only in a selected unit by its own OAI21 and inverter, and
+       a 2.2 um dummy on the plate; four unit groups (unit index mod 4) on
+       their own SEL, DRV and DRVB lines. Drawn: 156.0 by 267.5 um (41730 um2)
      - about 7 uA idle, plus the switching charge
    * - samos_phase
-     - phase generator (drive, select, zero-phase delay of rppd and cap_cmim,
+     - phase generator (select and drive lines of four unit groups, 2.6 ns
+       apart at typ on both edges, zero-phase delay of rppd and cap_cmim,
        rotator clock) and 10 pF of supply decoupling
      - the switching charge of the global lines
    * - samos_charge_amp

@@ -48,6 +48,57 @@ The following failures were met in samos_dac.
      - 26 transistors per unit driver, 832 in the array.
      - Each path became a series pair gated by the code bit and a global line,
        15 transistors per unit.
+   * - With each unit's own mid gate and one pair of global lines (commit
+       cbdaed9), a driven up unit's plate area was 0.45 % larger than a down
+       unit's at typ and 0.70 % at slow_cold (inl bench, extracted array, run
+       outside CI).
+     - The down units started about 0.28 ns later than the up units at typ
+       (0.76 ns at slow_cold), since DRV rose more slowly than DRVB fell, and
+       returned 0.14 ns earlier, since the mid NMOS turns on sooner from a
+       plate at 0 V. The plate's float before its driver closed added
+       151 mV ns at typ.
+     - The drive is staggered over four unit groups, each with its own line
+       drivers, and the return and the float were balanced as in section 5
+       (up and down plate areas).
+   * - With the first four-group phase generator (a 7.5 ns group step), the
+       code-0 residue rose to 0.313 mV at typ (settle bench, schematic array),
+       over the 0.3 mV row.
+     - Not isolated. HELD ends the zero phase on the far side of VCM from
+       where the return left it, and typ, where the reset stays closed
+       longest (123 ns against 99 ns at slow_cold), has the largest residue,
+       so the zero phase's length does not set it there; at slow_cold it
+       does (0.429 mV with 92.9 ns closed, 0.241 mV with 98.8 ns). The
+       staggered return leaves HELD 1 to 2 mV from VCM when the reset closes.
+     - Group steps of 2.6 to 7.5 ns at typ with zero-phase rppd of 226 to
+       262 um gave 0.295 to 0.313 mV at typ (settle bench, extracted array
+       from the 5.5 ns step on); the one that met typ, 3.5 ns with 235 um, left
+       0.429 mV at slow_cold. Kept: 2.6 ns and 226 um, 0.301 mV at typ, 0.241
+       at slow_cold, 0.196 at fast_cold, with 92.4 ns of return after the last
+       group at fast_cold. The row stands in signoff/pending for the charge
+       amplifier's work.
+   * - The schematic inl bench stopped at slow_cold with 'timestep too small'
+       17.6 ns after a CLK rise, with the first four-group phase generator.
+     - Not isolated.
+     - Not met again with the shorter steps; the extracted runs at slow_cold
+       ran through. The rig's breakpoints lie 1 ns apart over the 52 ns after
+       CLK rises and the 44 ns after it falls, over every group's edges at
+       every corner.
+   * - A shorter mid-gate-to-driver delay (rppd of 38 um) and line drivers of
+       8 and 16 um made the up and down areas part further, -0.090 % at typ
+       against -0.060 % (the array deck of section 5, schematic).
+     - The up path's series PMOS pair is weaker than the down path's NMOS
+       pair, so the up plate starts later whatever the line's edge: 0.14 ns
+       after the down plate at typ with the sharper edges, 0.11 ns before.
+     - Reverted; the delay and the line drivers stay as before.
+   * - The inl bench's SUM term jumped by 0.12 V ns at two codes of the same
+       record (codes -2 and +5 at typ), which alone gave area_sum 1.05e-3.
+     - The split took SUM's reference level at the instant PH_ZERO crossed
+       mid-supply, inside the reset gate's own edge, where a 0.1 mV glitch
+       in one conversion moved the whole window's area.
+     - The reference is SUM 2 ns after that crossing, once the reset has let
+       go and before the mid gates move (samos/areas.py, with a test of a
+       code-dependent kick at the opening): 4.4e-4 on the same record.
+
 
 2. Simulation of the whole circuit
 ==================================
@@ -150,6 +201,26 @@ fault of the circuit, but each stopped a bench.
        filter's output past its swing (its input 30 mV from VCM at typ). An
        op before each analysis did the same check at twice the time and was
        dropped.
+   * - With the four unit groups, the headroom record stopped at fast_cold
+       with 'timestep too small' 6.4 ns after a CLK rise, where the selected
+       units' mid gates open.
+     - A step across that edge failed from its own iterate, as in the entries
+       above.
+     - The rig's breakpoints lie 0.5 ns apart over the 20 ns after CLK rises;
+       the record then ran through (output_headroom 132.9 mV at fast_cold). Two
+       other tries on the same record, xtrtol of 5 and reltol of 1e-4, were
+       stopped unfinished once this one had passed.
+   * - With each unit's own mid gate, the stab bench found no operating point
+       for its drive state of code -8 at slow_cold: an amplifier input stayed
+       9.4 mV off after 100 gmin steps, and the bench fails such a run.
+     - Not isolated; the state closes the charge amplifier's loop at DC only
+       through a 1 GH inductor, and ngspice's transient op of 10 us is short
+       against the 120 us of the gate that the bench checks.
+     - A third try with a transient op of 400 us did not end within signoff's
+       30 minutes and was dropped. Rows pm_charge_amp and pm_filter_amp stand
+       in signoff/pending at slow_cold, with the margins read at the wrong
+       operating point (58.7 and 66.0 deg).
+
 
 3. Blocks
 =========
@@ -321,6 +392,25 @@ benches.
      - The spine's track moved off the bar's centre.
      - The bar's Via2 stays at the centre, where it merges with that track's,
        and a Metal3 strap joins it to the spine.
+   * - The layout script stopped on its own check when the mid gate's OAI
+       pull-down was given two fingers of 6 um.
+     - The drawn logic rows take single-finger devices only.
+     - The 12 um pull-down, the 8 um pull-up and the 8 um PMOS of the mid
+       gate's inverter are single fingers, in the schematic and the layout
+       alike.
+   * - DRC rule LU.a (P+ active at most 20 um from an n-well tie) failed at 64
+       places with a mid PMOS of 26.4 um in four fingers.
+     - The taller mid PMOS pushed the up pair below it more than 20 um from
+       the well tie at the VDD rail.
+     - Six fingers of 4.4 um, which keep the rows' height. The array measures
+       41,730 um2 (signoff's area figure).
+   * - On the extracted array a selected plate rose by about 13.5 mV at typ
+       while it floated before its driver closed, against -1.5 mV on the
+       schematic, and up areas came out 0.11 to 0.16 % larger than down areas.
+     - Not isolated: the extra charge comes with the drawn wiring around the
+       plate and its unit's gate nets.
+     - The dummy's width is set on the extracted array (section 5).
+
 
 5. Pulse area
 =============
@@ -394,6 +484,130 @@ given in full scale.
 The first three terms carry all but 0.005 % of the total area's slope over the
 codes. The remaining term is about -1.65 V ns at every code and varies by
 0.13 V ns.
+
+Up and down plate areas
+-----------------------
+
+Row area_updown asks that a driven up unit's plate area and a down unit's
+agree within 0.013 % at every corner and at the sf and fs skews. The area
+moves with the drive's start and end, the return to VREFM from either
+reference, the charge that the drive switches leave on the plate at the end
+of the drive, and the mid gate's charge on the plate while it floats between
+its mid gate opening and its driver closing; the last has the same sign for
+either reference, so it shows as a difference of the two areas (Samos
+architecture plan, section 3). The attempts below were judged on the inl
+bench's figures or, where named, on the array deck: samos_dac and
+samos_phase alone, SUM and HELD held at 0.45 V by sources and one up and one
+down unit in each group, run at six corners outside CI and not kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Difference of the up and down areas, signed where the sign was read
+   * - 1
+     - Each unit's own mid gate, one pair of global lines (commit cbdaed9)
+     - +0.446 % at typ, +0.699 % at slow_cold (inl bench, extracted)
+   * - 2
+     - Four unit groups, each with its own line drivers, one step apart on
+       both edges; an OAI pull-down of 12 um for a fast opening; mid NMOS
+       32 um and mid PMOS 17.6 um; down pair 15 um; dummy 6 um
+     - -0.062 % at typ (inl bench, schematic); -0.030 to -0.083 % over six
+       corners, worst at fs (array deck)
+   * - 3
+     - Attempt 2 with a shorter delay from the mid gate to the driver and
+       sharper line edges (section 1)
+     - -0.090 % at typ, -0.079 % at fast_cold (array deck)
+   * - 4
+     - The up pair doubled, the down pair 6 or 8 um, the mid PMOS 26 to
+       64 um, the dummy on either gate net
+     - -0.50 to +0.71 % (array deck): the larger PMOS's charge on the floating
+       plate ruled. A micrometre of dummy moved the difference by about
+       0.06 % alike at every corner, so the float's charge sets the level and
+       the return's strength the spread over the corners.
+   * - 5
+     - Attempt 2 with a 6.8 um dummy
+     - -0.015 to +0.019 % over six corners (array deck); +0.112 % at typ,
+       +0.155 % at slow_cold and +0.121 % at fast_cold on the extracted array,
+       whose wiring left about 13.5 mV more on the floating plate at typ
+   * - 6
+     - Dummy 4.6 um, set on the extracted array
+     - 0.005 % at typ and fast_cold, 0.011 % at sf, 0.005 % at fs, 0.041 % at
+       slow_cold, 0.025 % at slow_hot (inl bench, extracted): the slow corners
+       part, where VDD is 1.08 V and the mid NMOS helps an up plate back from
+       VREFP with 0.58 V of VGS
+   * - 7
+     - Mid PMOS 26.4 um in six fingers, dummy 1.4 um (extracted)
+     - -0.046 % at typ, -0.047 % at slow_cold, -0.049 % at fast_cold: the
+       spread over these corners fell to 0.003 %
+   * - 8, kept
+     - Dummy 2.2 um (extracted), with the kept group step of 2.6 ns
+     - 0.004 % at typ, 0.001 % at slow_cold, 0.006 % at fast_cold and 0.003 %
+       at sf; 0.015 % at fs, the down area the larger, and 0.028 % at
+       slow_hot, the up area the larger (119.36 against 119.33 V ns), both
+       missed (inl bench at each corner before the CI run; sf and fs from
+       bench/crossings.toml). With a 3.5 ns step the same array gave 0.009,
+       0.006, 0.009, 0.011 and 0.026 % at typ, slow_cold, fast_cold, sf and
+       slow_hot.
+
+The row stands in signoff/pending at slow_hot and fs. The dummy sets the
+level at every corner alike and the mid PMOS's width the spread between typ
+and the 1.08 V corners, so what remains at slow_hot, where the temperature
+and not the supply differs from slow_cold, needs a cause of its own, which was
+not found.
+
+Split at every corner
+---------------------
+
+The same split on the kept design, from a signoff sim of the inl bench at each
+corner before the CI run (extracted array), after the SUM term's reference was
+moved (section 1). Each figure is the term's worst deviation from a line over
+the codes, in full scale.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - typ
+     - slow_cold
+     - fast_cold
+     - slow_hot
+   * - driven plates
+     - 7.2e-5
+     - 5.4e-5
+     - 1.26e-4
+     - 8.6e-5
+   * - idle plates
+     - 5e-7
+     - 7.1e-6
+     - 3e-7
+     - 2.1e-6
+   * - remaining charge at SUM
+     - 6.11e-4
+     - 9.39e-4
+     - 7.10e-4
+     - 4.70e-4
+   * - driven, idle and remaining together (area_even)
+     - 6.67e-4
+     - 9.03e-4
+     - 7.12e-4
+     - 4.57e-4
+   * - SUM on its linear capacitance (area_sum)
+     - 4.17e-4
+     - 3.51e-4
+     - 6.79e-4
+     - 2.34e-4
+   * - float before the driver closes
+     - 60 mV ns
+     - 64 mV ns
+     - 48 mV ns
+     - 104 mV ns
+
+The idle plates' share fell from 3.6e-5 at typ to under 1e-5 at every corner,
+since an idle unit's own mid gate now holds it. The driven plates' share is
+under 1.3e-4. What is left of area_even is the non-linear charge at SUM, and
+of area_sum the amplifier's slewing; both wait for the charge amplifier.
 
 6. Crossings of corners
 =======================
@@ -485,6 +699,40 @@ left unsettled by ngspice's transient fallback (section 2); with the fallback
 run for 2 ms the same bench gives -93.4 dBc there. The crossing runs were not
 repeated after that change, so whether the fallback was used at the three
 crossings is not known.
+
+The four-group drive was then checked at the crossings by signoff sim before
+the CI run, not by the whole `make crossings`: the inl bench at sf and fs
+(ss and ff process skews at 27 C and 1.2 V, typical passives) and the settle
+bench at fast_hot_lowv and slow_hot_fp (extracted array, every other block as
+schematic). The other benches of the target were not rerun.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - sf
+     - fs
+   * - area_updown (at most 0.013 %)
+     - 0.003
+     - 0.015, missed
+   * - area_even (at most 5e-5)
+     - 5.68e-4
+     - 6.55e-4
+   * - area_sum (at most 3e-5)
+     - 4.55e-4
+     - 4.18e-4
+   * - float before the driver closes (budget 3 mV ns)
+     - 72 mV ns
+     - 66 mV ns
+   * - inl (at most 0.25 LSB)
+     - 0.0056
+     - 0.0055
+
+At fast_hot_lowv and slow_hot_fp the settle bench gave settling of 134.8 and
+142.2 ns, a code-0 residue of 0.045 and 0.113 mV, SUM steps of 48.3 and
+47.9 mV at the drive edge, a closed reset of 145.3 and 145.1 ns, and a return
+of 93.3 and 89.8 ns after the last unit group: zero_phase_return misses by
+0.2 ns at slow_hot_fp and stands in signoff/pending.
 
 7. Sign-off runs
 ================

@@ -11,7 +11,10 @@ the plan only. They worked concrete cases through it and reported the faults tha
 they could show. The plan carries every fix below. A second reading of the plan
 and the specification, with no simulation, added cases C1 and C2. The first
 transistor cut was then read block by block, and its findings F1 to F5, with F6 to
-F11 from a further reading of the amended plan, close the table.
+F11 from a further reading of the amended plan, follow. The drawn circuit and its
+model were read last, with the inl record rerun with SUM and every bottom plate
+saved; findings G1 to G8 come from that reading, and H1 to H8 from one more
+reading of the amended plan, which simulated nothing.
 
 1. Findings
 ===========
@@ -205,3 +208,126 @@ Where a fix leaves a row unmet, signoff/pending lists the row with its figure.
      - The model holds the sample from the reset's opening to its closing.
      - The model holds each sample for the measured time from the reset's
        opening to its closing (397 ns at slow_hot); row model_sndr.
+   * - G1
+     - A driven up unit's plate area was 120.50 V ns and a down unit's
+       120.17 V ns at typ (0.28 %), 0.42 % at slow_cold and about as much at
+       the sf and fs skews. The error is in abs(k), so the swap cannot move it.
+     - serious
+     - Each unit's own mid gate; four unit groups, each driven and returned
+       by its own pair of line drivers, one step apart on both edges; a mid
+       PMOS of 26.4 um, which returns an up plate about as fast at 1.08 V as
+       at 1.2 V; the dummy on the plate set on the extracted array, so that
+       the float's charge centres the difference (design notes, section 5).
+       Met at typ, slow_cold, fast_cold, sf and fs; 0.026 % at slow_hot,
+       listed in signoff/pending.
+     - Row area_updown (bench inl, every corner), and the inl bench at sf and
+       fs in make crossings.
+   * - G2
+     - An idle unit was held at VREFM only by small series pairs, so its plate
+       followed SUM's steps and its area grew with abs(k).
+     - serious
+     - Each unit's mid gate is switched by a gate of its own, mgn = not (SEL
+       and (HI or LO)), so it opens only in a selected unit and holds an idle
+       one on VREFM for the whole conversion. The hold pairs are gone.
+     - The idle-plate term of the inl bench (area_idle_fs) inside row
+       area_even, every corner.
+   * - G3
+     - Charge held non-linearly at SUM, mostly the 2.18 pF gate of the input
+       pair, bends the area even in k.
+     - serious
+     - Open: it follows the charge amplifier, which is not changed here.
+     - Row area_even (bench inl, every corner), pending with its terms split.
+   * - G4
+     - SUM stepped by 78 to 97 mV at slow_cold and the amplifier slewed, so the
+       area of SUM on its linear capacitance bends the area odd in k.
+     - serious
+     - The drive and the return of the four unit groups (unit index mod 4)
+       are 2.6 ns apart at typ on both edges, so the SUM step fell to about
+       50 mV at every corner (94.7 mV at slow_cold before). The amplifier's
+       slewing and its gate charge stay, so row area_sum stays open until
+       the charge amplifier is redone.
+     - Row area_sum (bench inl), the stretch rows sum_step_drive and
+       sum_step_return and row settling, every corner.
+   * - G5
+     - The reset's noise sample is 297 uV a conversion at typ.
+     - serious
+     - Open: it follows the charge amplifier and its zero-phase compensation.
+     - The model bench's ktc_sample_uv at every corner; row model_sndr.
+   * - G6
+     - The model's trapped-charge probe leaves out the bottom plates.
+     - moderate
+     - Open, with the charge amplifier's work on the sample.
+     - The model bench's sample with and without the plates, once.
+   * - G7
+     - CI took 39.4 minutes and about 16,400 s of one core; 28 runs of one
+       whole-chain record took about 6,700 s of it.
+     - moderate
+     - The model bench prints the agreement from its own chain record and the
+       agree bench is gone. The inl bench prints the area figures from its own
+       record, with no record of its own.
+     - The CI run's wall time in README.md and in signoff/pending (row
+       ci:wall_time).
+   * - G8
+     - The crossings left out the sf and fs skews, where the up and down areas
+       of G1 part.
+     - moderate
+     - make crossings runs the inl bench at sf and fs.
+     - make crossings, recorded in the design notes.
+   * - H1
+     - Three of the four area terms are even in k and can add in phase.
+     - serious
+     - The even terms' signed sum stays under 5e-5 of full scale, the SUM term
+       under 3e-5, and the up and down areas within 0.013 %.
+     - Rows area_even, area_sum and area_updown (bench inl, every corner).
+   * - H2
+     - A smaller input pair raises the SUM step beyond the pair's linear range,
+       and neither a series resistor nor a degenerated pair fits the power.
+     - serious
+     - Four unit groups from four pairs of global lines, each delayed
+       alike on both edges. The spacing is set against the return: group 3
+       returns about 8 ns after group 0 at typ, and every ns of it is taken
+       from the zero phase, whose settling sets the code-0 residue at
+       slow_cold (design notes, section 1).
+     - The stretch rows sum_step_drive and sum_step_return, and row area_sum
+       at slow_cold.
+   * - H3
+     - A series resistor on each plate puts the plate's noise inside the
+       zero-phase loop and sits in the idle plates' hold path.
+     - serious
+     - No series resistor on the plates.
+     - None needed.
+   * - H4
+     - The mid gate's charge lands on a selected plate with the same sign for
+       either reference while the plate floats before its driver closes.
+     - serious
+     - Bounded, not removed: the float lasts one delay of the phase
+       generator (6.4 ns at typ), and the dummy's width sets the plate's
+       error. The figure stays far over 3 mV ns and stands in
+       signoff/pending with its reason.
+     - The inl bench's float_mvns at every corner (budget 3 mV ns, listed in
+       signoff/pending while it is missed).
+   * - H5
+     - A gate of its own for each mid gate adds devices to every whole-circuit
+       record.
+     - serious
+     - Each unit has its own mid gate, an OAI21 and an inverter, and the
+       hold pairs and their inverter went: 17 devices a unit against 15, 544
+       in the array. The CI run's total run time is in README.md.
+     - The CI run's total run time, in README.md.
+   * - H6
+     - A unit 1.3 times larger would take the power to about 661 uW.
+     - moderate
+     - Open: the unit stays 9.6 um square until the charge amplifier's work
+       needs a larger one, at most 1.2 times.
+     - Row power.
+   * - H7
+     - With a Miller-set bandwidth, Cc of 8 pF and excess noise of 1.5, the
+       sample is about 105 uV at 125 C.
+     - moderate
+     - Open: it follows the charge amplifier.
+     - The model bench's ktc_sample_uv; rows residue_code0 and pm_charge_amp.
+   * - H8
+     - The plan's probe counted the units twice.
+     - moderate
+     - Open, with G6.
+     - The model bench's sample with and without the plates, once.

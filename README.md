@@ -6,7 +6,8 @@ Samos is a 4-bit oversampled capacitive DAC for a headset audio output, built at
  code[3:0] -> samos_rotator (SV) -hi/lo x64-> samos_dac --SUM--+--> samos_charge_amp --HELD--> samos_filter --> OUT
    clocked by LOGIC_CLK        ^              | 32 Cu + CF    |    (samos_reset across CF)      (MFB, gain -2)
                                |              +-- CF to HELD -+
- CLK -> samos_phase -> SEL SELB DRV DRVB to samos_dac, PH_ZERO to samos_reset, LOGIC_CLK to the rotator
+ CLK -> samos_phase -> SEL0..3 DRV0..3 DRVB0..3 to samos_dac (four unit groups, staggered),
+                       PH_ZERO to samos_reset, LOGIC_CLK to the rotator
  samos_bias (beta multiplier with start-up) -> charge amp, filter
  VREFP 1.00 V, VREFM 0.50 V, VREFN 0.00 V, VCM 0.45 V from the bench
 ```
@@ -72,7 +73,7 @@ The datasheet is doc/datasheet.rst, the review of the plan doc/design_review.rst
 
 `make plots` draws the datasheet's plots in doc/plots from the last sign-off run (`make plots RUN="CI run on commit ..."` names the run on each plot).
 
-`make crossings` runs each block's shortest bench at slow_cold and at the three crossings that the sign-off corners leave out (bench/crossings.toml); `make tone-corners` runs the tone record at the other three corners. Neither runs in CI.
+`make crossings` runs each block's shortest bench at slow_cold and at the three crossings that the sign-off corners leave out, and the inl bench at the sf and fs process skews (bench/crossings.toml); `make tone-corners` runs the tone record at the other three corners. Neither runs in CI.
 
 ## Tools
 

@@ -8,13 +8,14 @@
 * path in the drive phase, so an inductor holds it at DC only, with HELD offset
 * to the drive level of the code; at 10 kHz it is 60 GOhm, far above CF.
 .subckt stab_array VDD VSS VREFP VREFM VREFN CLK HIA LOB SN HELD IBIAS_CA IBIAS_FILTER
-xdac VDD VSS VREFP VREFM VREFN SEL SEL SEL SEL DRV DRV DRV DRV DRVB DRVB DRVB DRVB
+xdac VDD VSS VREFP VREFM VREFN SEL0 SEL1 SEL2 SEL3 DRV0 DRV1 DRV2 DRV3 DRVB0 DRVB1 DRVB2 DRVB3
 + HIA HIA HIA HIA HIA HIA HIA VSS VSS VSS VSS VSS VSS VSS VSS VSS
 + VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
 + VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
 + LOB LOB LOB LOB LOB LOB LOB LOB VSS VSS VSS VSS VSS VSS VSS VSS
 + SN HELD samos_dac
-xphase  VDD VSS CLK SEL SELB DRV DRVB PH_ZERO PH_ZERO_B LOGIC_CLK samos_phase
+xphase  VDD VSS CLK SEL0 SEL1 SEL2 SEL3 DRV0 DRV1 DRV2 DRV3 DRVB0 DRVB1 DRVB2 DRVB3
++ PH_ZERO PH_ZERO_B LOGIC_CLK samos_phase
 xreset  VDD VSS SN HELD PH_ZERO PH_ZERO_B samos_reset
 xbias   VDD VSS IBIAS_CA IBIAS_FILTER samos_bias
 xwlogic LOGIC_CLK VSS cparasitic c=40f

@@ -58,11 +58,20 @@ def held_levels(arguments):
 
 
 def inl(arguments):
+    """The INL and the area split. A record or a netlist that cannot be read
+    fails the whole command; a circuit whose plates do not move as the split
+    expects (a planted fault, say) keeps its INL, and the area figures are left
+    out, so that their rows are not measured, with the cause on stderr."""
     folder = Path(arguments.folder)
     table = areas.read(folder)
+    capacitances = areas.capacitances(folder)
     print(f"inl_lsb = {levels.inl_lsb(levels.each_code(levels.conversions(table, arguments.vdd))):.6g}")
-    found = areas.split(table, arguments.vdd, areas.capacitances(folder))
-    for name, value in areas.figures(found).items():
+    try:
+        found = areas.figures(areas.split(table, arguments.vdd, capacitances))
+    except areas.AreasError as error:
+        print(f"error: no area split: {error}", file=sys.stderr)
+        return
+    for name, value in found.items():
         print(f"{name} = {value:.6g}")
 
 

@@ -288,3 +288,16 @@ def test_missing_netlist_fails(tmp_path, capsys, unit_mim):
     (tmp_path / "cells.spice").unlink()
     assert main(["inl", str(tmp_path), "--vdd", str(VDD)]) == 1
     assert "cells.spice: no such file" in capsys.readouterr().out
+
+
+def test_a_split_that_cannot_be_made_keeps_the_inl_and_names_its_cause(tmp_path, capsys, unit_mim):
+    write_run(tmp_path, Record())
+    table = np.loadtxt(tmp_path / "plates.txt", skiprows=1)
+    columns = {name: table[:, index] for index, name in enumerate(["time"] + areas.SPLIT)}
+    columns["bp_a0"] = columns["bp_a0"] + 0.1
+    write_table(tmp_path / "plates.txt", columns)
+    assert main(["inl", str(tmp_path), "--vdd", str(VDD)]) == 0
+    out = capsys.readouterr()
+    printed = [line.split(" = ")[0] for line in out.out.splitlines()]
+    assert printed == ["inl_lsb"]
+    assert "already 50 mV from VREFM when CLK rises" in out.err

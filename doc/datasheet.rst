@@ -208,7 +208,10 @@ has 470 cells on 7385 um2.
 7. Results
 ==========
 
-The figures below are those of the CI run on commit e170872 (`.ci/run` on a
+The CI run on commit ca1151b, the first with the four unit groups and the
+units' own mid gates, failed (design notes, section 7); its figures are in
+signoff/pending. The figures below are still those of the CI run on commit
+e170872, the design before them (`.ci/run` on a
 clean clone with an empty HOME, 8 cores, 39.4 minutes), copied from
 signoff's tables of that run. Each row gives its worst figure over the corners
 and mismatch samples that it runs at, and the view that was simulated. In the

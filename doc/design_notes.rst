@@ -876,6 +876,43 @@ than the limit, in the edge windows where the breakpoints set them. The step
 limit stays at 2 ns, the setting under which every record of the sign-off has
 run to the end (section 2), and the aim stays open in signoff/pending.
 
+The CI run on commit ca1151b (2026-12-25, clean clone, empty HOME, 8 cores),
+the first of the four-group drive, failed (rc 2) after 4010 s, 66.8 minutes.
+Three faults ended it; the first two are mended on a later commit that no CI
+run has yet judged, and the third stands open.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Rows pm_charge_amp and pm_filter_amp were not measured at any corner:
+       ngspice found too few nodes on the stab bench's phase generator.
+     - The stab bench's four-group netlist was lost when a later edit of the
+       same file was taken back before the commit, so the bench still named
+       the single SEL, SELB, DRV and DRVB.
+     - The four-group netlist is restored, as run at typ and fast_cold before
+       the CI run (section 2).
+   * - The planted driver fault was no longer caught: the inl bench's post
+       stopped with an error under the fault, so row inl had no figure to fail.
+     - With the up drive on the wrong line a plate sits off VREFM when CLK
+       rises, the area split cannot be made, and the post exited with 1 before
+       signoff could read the INL that it had printed.
+     - A record and a netlist that cannot be read still fail the post; a split
+       that the circuit's plates prevent leaves the INL and drops the area
+       figures, so that their rows are not measured, with the cause on stderr
+       (a test covers it). A signoff sim of the inl bench at typ on a patched
+       copy was started, see below.
+   * - The tone record at typ did not end within signoff's 60 minutes, so rows
+       function_tone and power were not measured.
+     - Not isolated in full. On 4 us of the same deck alone, with two more
+       copies beside it, the rig's breakpoints cost 13 % (149.6 s against
+       131.6 s with the earlier breakpoints); the rest is the larger array
+       driver and its four groups' edges, and the load of eight busy cores.
+     - Open in signoff/pending. A signoff sim of the tone bench at typ alone
+       was started to time the whole record.
+
 8. Real-number model
 ====================
 

@@ -69,7 +69,7 @@ def inl(arguments):
     try:
         found = areas.figures(areas.split(table, arguments.vdd, capacitances))
     except areas.AreasError as error:
-        print(f"error: no area split: {error}", file=sys.stderr)
+        print(f"no area split, so the area figures are left out: {error}", file=sys.stderr)
         return
     for name, value in found.items():
         print(f"{name} = {value:.6g}")

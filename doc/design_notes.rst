@@ -913,8 +913,10 @@ run has yet judged, and the third stands open.
        copies beside it, the rig's breakpoints cost 13 % (149.6 s against
        131.6 s with the earlier breakpoints); the rest is the larger array
        driver and its four groups' edges, and the load of eight busy cores.
-     - Open in signoff/pending. A signoff sim of the tone bench at typ alone
-       was started to time the whole record.
+     - Open in signoff/pending. A signoff sim of the tone bench at typ, alone
+       on the machine, had not ended after 41 minutes, against 1783 s for the
+       record on commit e170872 in CI; the record's length or its step count
+       has to come down before CI can run it.
 
 8. Real-number model
 ====================

@@ -218,8 +218,10 @@ Where a fix leaves a row unmet, signoff/pending lists the row with its figure.
        PMOS of 26.4 um, which returns an up plate about as fast at 1.08 V as
        at 1.2 V; the dummy on the plate set on the extracted array, so that
        the float's charge centres the difference (design notes, section 5).
-       Met at typ, slow_cold, fast_cold, sf and fs; 0.026 % at slow_hot,
-       listed in signoff/pending.
+       In the CI run on commit ca1151b: 0.008 % at typ and 0.010 % at
+       slow_cold, met; 0.019 % at fast_cold and 0.032 % at slow_hot, missed;
+       sf 0.003 % and fs 0.015 % by signoff sim before that run (extracted
+       array). Listed in signoff/pending.
      - Row area_updown (bench inl, every corner), and the inl bench at sf and
        fs in make crossings.
    * - G2
@@ -242,8 +244,9 @@ Where a fix leaves a row unmet, signoff/pending lists the row with its figure.
        area of SUM on its linear capacitance bends the area odd in k.
      - serious
      - The drive and the return of the four unit groups (unit index mod 4)
-       are 2.6 ns apart at typ on both edges, so the SUM step fell to about
-       50 mV at every corner (94.7 mV at slow_cold before). The amplifier's
+       are 2.6 ns apart at typ on both edges, so the SUM step fell to 50 to
+       56 mV over the corners in the CI run on commit ca1151b (94.7 mV at
+       slow_cold before). The amplifier's
        slewing and its gate charge stay, so row area_sum stays open until
        the charge amplifier is redone.
      - Row area_sum (bench inl), the stretch rows sum_step_drive and

@@ -18,10 +18,11 @@ XMTAIL      TAIL     IBIAS    VDD     VDD   sg13_lv_pmos w=48u l=1u ng=12
 * Each side of the pair is six parallel sixths and each mirror device two
 * stacked halves, which keeps every instance within 10 um per finger and
 * 10 um of length. The pair's flicker falls with its area, 9216 um2 a side.
-* The mirror is long and narrow (W/L 6.4), so its gm and its share of the
-* noise stay well under the pair's. Keep the INN and VCM sixths alternating
-* in this list. With the two sides grouped, the slow_cold operating point of
-* the stab and headroom benches failed to converge (source stepping gave NaN).
+* The mirror is long (W/L 12.8), so its gm and its share of the noise stay
+* under the pair's, and wide enough to stay saturated with FIRST at 0.28 V
+* (ff, 125 C, 1.08 V). Keep the INN and VCM sixths alternating in this list.
+* With the two sides grouped, the slow_cold operating point of the stab and
+* headroom benches failed to converge (source stepping gave NaN).
 XMINN1      MIRROR   INN      TAIL    TAIL  sg13_lv_pmos w=512u l=3u ng=64
 + as=88.4p ad=88.4p ps=542.1u pd=542.1u  ; weak inversion for gm, 1536 um2 against flicker
 XMINP1      FIRST    VCM      TAIL    TAIL  sg13_lv_pmos w=512u l=3u ng=64
@@ -46,31 +47,60 @@ XMINN6      MIRROR   INN      TAIL    TAIL  sg13_lv_pmos w=512u l=3u ng=64
 + as=88.4p ad=88.4p ps=542.1u pd=542.1u  ; same as XMINN1
 XMINP6      FIRST    VCM      TAIL    TAIL  sg13_lv_pmos w=512u l=3u ng=64
 + as=88.4p ad=88.4p ps=542.1u pd=542.1u  ; matches XMINN6
-XMMIRROR1   MIRROR   MIRROR   STACKA  VSS   sg13_lv_nmos w=128u l=10u ng=16
-+ as=23.12p ad=23.12p ps=141.78u pd=141.78u  ; upper half of a 20 um long diode, W/L 6.4
-XMMIRROR2   STACKA   MIRROR   VSS     VSS   sg13_lv_nmos w=128u l=10u ng=16
-+ as=23.12p ad=23.12p ps=141.78u pd=141.78u  ; lower half
-XMLOAD1     FIRST    MIRROR   STACKB  VSS   sg13_lv_nmos w=128u l=10u ng=16
-+ as=23.12p ad=23.12p ps=141.78u pd=141.78u  ; matches XMMIRROR1
-XMLOAD2     STACKB   MIRROR   VSS     VSS   sg13_lv_nmos w=128u l=10u ng=16
-+ as=23.12p ad=23.12p ps=141.78u pd=141.78u  ; matches XMMIRROR2
+XMMIRROR1   MIRROR   MIRROR   STACKA  VSS   sg13_lv_nmos w=256u l=10u ng=32
++ as=44.88p ad=44.88p ps=275.22u pd=275.22u  ; upper half of a 20 um long diode, W/L 12.8
+XMMIRROR2   STACKA   MIRROR   VSS     VSS   sg13_lv_nmos w=256u l=10u ng=32
++ as=44.88p ad=44.88p ps=275.22u pd=275.22u  ; lower half
+XMLOAD1     FIRST    MIRROR   STACKB  VSS   sg13_lv_nmos w=256u l=10u ng=32
++ as=44.88p ad=44.88p ps=275.22u pd=275.22u  ; matches XMMIRROR1
+XMLOAD2     STACKB   MIRROR   VSS     VSS   sg13_lv_nmos w=256u l=10u ng=32
++ as=44.88p ad=44.88p ps=275.22u pd=275.22u  ; matches XMMIRROR2
 
 * ------------------------------------------------------------------------------
 * Output stage
 * ------------------------------------------------------------------------------
-* The pull-up gate is AC-coupled to FIRST and DC-biased from IBIAS through
-* 32 MOhm, so the pull-up works push-pull above about 1 Hz and cancels most of
-* the second harmonic. Its quiescent 120 uA at typ sources the static peak
-* (0.8 V into the load and the feedback network) without the coupling. The
-* quiescent current follows the bias, about 80 uA at slow_cold. The gate
-* settles with a time constant near 0.35 ms after power-up.
+* PULLUP sits a fixed step above FIRST down to DC, so both output devices push
+* and pull at every frequency. The step is the replica's VDD - VSG - VGS,
+* carried through XRBATTERY (equal to XRREP) by a copy of the replica current,
+* so the quiescent currents track the replica over supply and corner. XMINJM
+* puts the same current into the mirror's diode side to keep the first stage
+* balanced. XRDIVIDE ties PULLUP to its quiescent level at REPP, so PULLUP
+* follows 70 % of FIRST, near the 80 % that the coupling capacitors give above
+* about 100 kHz, and the two transconductances sum to a nearly flat figure
+* over the swing.
+* At rest the pull-up carries 110 uA at typ and 81 uA at slow_cold.
 XMPULLUP    OUT      PULLUP   VDD     VDD   sg13_lv_pmos w=192u l=1u ng=48
-+ as=33.32p ad=33.32p ps=212.66u pd=212.66u  ; 12x the diode, 120 uA covers the load at 0.8 V
++ as=33.32p ad=33.32p ps=212.66u pd=212.66u  ; 48 fingers of the replica XMREPP
 XMPULLDOWN  OUT      FIRST    VSS     VSS   sg13_lv_nmos w=20u l=1u ng=4
-+ as=4.25p ad=4.25p ps=26.7u pd=26.7u  ; near weak inversion, VGS high enough to keep XMLOAD1 saturated
-XRGATE      IBIAS    PULLUP   VSS   rhigh w=0.5u l=10000u b=0  ; 32 MOhm, corner near 0.5 Hz with the coupling caps
++ as=4.25p ad=4.25p ps=26.7u pd=26.7u  ; 20 times the replica XMREPN, near weak inversion
 XCCOUPLE1   FIRST    PULLUP   cap_cmim w=56u l=56u  ; with XCCOUPLE2 9.4 pF, couples about 80 % of FIRST
 XCCOUPLE2   FIRST    PULLUP   cap_cmim w=56u l=56u  ; second half of the coupling cap
+XRBATTERY   PULLUP   FIRST    VSS   rppd w=0.5u l=300u b=0  ; 156 kOhm, same as XRREP
+XRDIVIDE    PULLUP   REPP     VSS   rppd w=0.5u l=700u b=0  ; 364 kOhm, PULLUP follows 70 % of FIRST
+
+* replica of the quiescent point, 2.5 uA at typ
+XMREPP      REPP     REPP     VDD     VDD   sg13_lv_pmos w=4u l=1u ng=1
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; one finger of XMPULLUP
+XRREP       REPP     REPN     VSS   rppd w=0.5u l=300u b=0  ; carries VDD - VSG - VGS
+XMREPN      REPN     REPN     VSS     VSS   sg13_lv_nmos w=1u l=1u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 1/20 of XMPULLDOWN
+
+* Current injectors. Source resistors dropping about 85 mV at typ keep their
+* flicker out of FIRST, and the replica current reaches their gates through
+* XMCOPY.
+XMCOPY      INJG     REPN     VSS     VSS   sg13_lv_nmos w=1u l=1u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; copy of XMREPN
+XRINJG      VDD      INJGS    VSS   rppd w=0.5u l=60u b=0  ; 31 kOhm
+XMINJG      INJG     INJG     INJGS   VDD   sg13_lv_pmos w=8u l=4u ng=2
++ as=2.04p ad=2.04p ps=13.02u pd=13.02u  ; diode of the injectors, long against flicker
+XRINJP      VDD      INJPS    VSS   rppd w=0.5u l=60u b=0  ; matches XRINJG
+XMINJP      PULLUP   INJG     INJPS   VDD   sg13_lv_pmos w=8u l=4u ng=2
++ as=2.04p ad=2.04p ps=13.02u pd=13.02u  ; matches XMINJG
+XRINJM      VDD      INJMS    VSS   rppd w=0.5u l=60u b=0  ; matches XRINJG
+XMINJM      MIRROR   INJG     INJMS   VDD   sg13_lv_pmos w=8u l=4u ng=2
++ as=2.04p ad=2.04p ps=13.02u pd=13.02u  ; matches XMINJG
+
+* Miller compensation
 XRZERO      FIRST    ZERO     VSS   rppd w=1u l=16u b=0  ; about 4.2 kOhm, a left-half-plane zero near crossover
 XCMILLER    ZERO     OUT      cap_cmim w=66u l=66u  ; 6.5 pF Miller cap, crossover 1.7 to 2.5 MHz
 
@@ -79,6 +109,8 @@ XCMILLER    ZERO     OUT      cap_cmim w=66u l=66u  ; 6.5 pF Miller cap, crossov
 * ------------------------------------------------------------------------------
 XWFIRST     FIRST    VSS      cparasitic c=30f   ; first-stage output
 XWPULLUP    PULLUP   VSS      cparasitic c=50f   ; coupling-cap bottom plates
+XWINJG      INJG     VSS      cparasitic c=10f   ; to the three injectors
+XWREP       REPN     VSS      cparasitic c=5f    ; short local net
 XWTAIL      TAIL     VSS      cparasitic c=1.5p  ; n-well of the input pair
 .ends samos_filter_amp
 

@@ -169,8 +169,10 @@ Each block is one file in design/.
    * - samos_filter
      - multiple-feedback section of rsil (12, 24 and 3 kOhm) and cap_cmim
        (372 pF and 50 pF, with 57 pF on the virtual ground), op-amp with a
-       9216 um2 input pair per side and a capacitor-coupled push-pull output
-     - 155 uA
+       9216 um2 input pair per side and a push-pull output whose pull-up gate
+       follows the first stage down to DC through a replica-biased resistor
+       step
+     - 161 uA (OUT at rest, operating point of the filterhd bench's circuit)
    * - samos_bias
      - cascoded beta multiplier on rppd with a kick start-up, two 10 uA outputs
      - 26 uA
@@ -459,6 +461,34 @@ extracted array and schematic blocks). Both of its rows held there:
      - 550.8
 
 The power row binds at typ alone.
+
+The filter's output stage was redrawn after that run, so that the pull-up's
+gate follows the first stage down to DC. Its distortion rows come from signoff
+sim of the filterhd bench at each corner (schematic), and both hold at every
+corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - filter_distortion, 15.625 kHz (dBc)
+     - filter_distortion_low, 20 Hz (dB)
+   * - typ
+     - -87.6
+     - -89.4
+   * - slow_hot
+     - -84.2
+     - -87.4
+   * - slow_cold
+     - -87.4
+     - -89.1
+   * - fast_cold
+     - -89.6
+     - -90.4
+
+filter_distortion_low takes the second to ninth harmonics of a -1 dBFS tone at
+20 Hz together. At the three crossings of section 8 the two rows give -86.5 to
+-88.0 dBc and -88.7 to -90.3 dB.
 
 The power row counts the supply and the references of the analog blocks. The
 encoder runs in Icarus in that bench, so its power is not in the figure. The

@@ -217,9 +217,11 @@ fault of the circuit, but each stopped a bench.
        through a 1 GH inductor, and ngspice's transient op of 10 us is short
        against the 120 us of the gate that the bench checks.
      - A third try with a transient op of 400 us did not end within signoff's
-       30 minutes and was dropped. Rows pm_charge_amp and pm_filter_amp stand
-       in signoff/pending at slow_cold, with the margins read at the wrong
-       operating point (58.7 and 66.0 deg).
+       30 minutes and was dropped. Since the filter's pull-up gate is biased
+       through XRBATTERY instead of 32 MOhm, every state finds its operating
+       point at slow_cold within 1 mV at the first attempt (signoff sim of the
+       stab bench: 58.7 and 70.3 deg); whether that change is the cause was not
+       isolated.
 
 
 3. Blocks
@@ -330,6 +332,42 @@ The following failures were met while the blocks were sized.
        it is the mirror's bypassed source node recovering through its 30 ns
        RC after the first stage left its linear range (without the bypass the
        figure is 0.42 mV); the rest was not traced. It is listed in section 6.
+   * - samos_filter
+     - A -1 dBFS tone at 20 Hz came out with a THD (second to ninth harmonics)
+       of -35.5 dB at slow_cold and -55.1 to -69.9 dB at the other corners,
+       against -80 dB (filterhd bench, signoff sim at each corner).
+     - The pull-up's gate followed FIRST only through the coupling capacitors,
+       whose corner with the 32 MOhm gate resistor lay at 280 to 790 Hz, so at
+       20 Hz the pull-up was a fixed current. At slow_cold it could not source
+       the top of the swing, and elsewhere the stage was class A. PULLUP now
+       sits a replica-biased resistor step above FIRST down to DC
+       (XRBATTERY), and the THD is -87.4 to -90.4 dB.
+   * - samos_filter
+     - A floating class-AB pair between FIRST and PULLUP, tried first, gave
+       -65 dB at 20 Hz at typ; with a cascoded mirror, -84 dB at typ and
+       -78 dB at slow_hot.
+     - The pair's translinear loop moves PULLUP by a ratio that follows the
+       split of its current. The load always draws current from OUT, so the
+       pull-up carries the swing and the ratio varied fourfold over it. Not
+       kept; the resistor step moves PULLUP with FIRST at a fixed ratio.
+   * - samos_filter
+     - Two 8/1 um PMOS current sources feeding FIRST and the mirror raised the
+       filter op-amp's noise at OUT from 6.1 to 17.4 uV at typ.
+     - Their flicker enters FIRST as current. The injectors are 8/4 um with
+       source resistors (1.9 and 1.3 uV at slow_hot). The replica's NMOS noise
+       reaches both injectors' gates and cancels only in part, because
+       XRDIVIDE takes 30 % of XMINJP's current away from FIRST (3.2 and
+       2.7 uV). The op-amp gives 9.3 uV against 7.75 uV before, and the noise
+       row 15.6 uV against 14.7 uV.
+   * - samos_filter
+     - With PULLUP following all of FIRST, the 15.625 kHz HD2 rose to
+       -84.8 dBc at slow_hot, and at ff, 125 C, 1.08 V the mirror left
+       saturation with FIRST at 0.28 V: -74.2 dBc there and -76.0 dB at 20 Hz.
+     - The pull-up's transconductance alone grew with the swing. XRDIVIDE
+       holds PULLUP to 70 % of FIRST, as the coupling capacitors do at high
+       frequency, and the mirror devices are twice as wide: -86.5 and -90.3 dB
+       at that crossing. At slow_hot the 15.625 kHz row stays at -84.2 dBc,
+       against -89.6 dBc with the coupled gate.
 
 4. Drawn array and its extraction
 =================================

@@ -334,3 +334,9 @@ Where a fix leaves a row unmet, signoff/pending lists the row with its figure.
      - moderate
      - Open, with G6.
      - The model bench's sample with and without the plates, once.
+   * - J1
+     - At 20 Hz the pull-up's coupled gate stood still: THD -35.5 dB at
+       slow_cold.
+     - serious
+     - PULLUP follows FIRST down to DC through a replica-biased resistor step.
+     - Row filter_distortion_low (bench filterhd, every corner).

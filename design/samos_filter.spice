@@ -18,43 +18,44 @@ XMTAIL      TAIL     IBIAS    VDD     VDD   sg13_lv_pmos w=48u l=1u ng=12
 * Each side of the pair is six parallel sixths and each mirror device two
 * stacked halves, which keeps every instance within 10 um per finger and
 * 10 um of length. The pair's flicker falls with its area, 9216 um2 a side.
-* The mirror is long (W/L 12.8), so its gm and its share of the noise stay
-* under the pair's, and wide enough to stay saturated with FIRST at 0.28 V
-* (ff, 125 C, 1.08 V). Keep the INN and VCM sixths alternating in this list.
-* With the two sides grouped, the slow_cold operating point of the stab and
-* headroom benches failed to converge (source stepping gave NaN).
+* The mirror is long and narrow (W/L 6.4), so its gm and its share of the
+* noise stay well under the pair's. The VCM sixths take their gates from
+* VCMF, behind XRVCM and XCVCM (below). Keep the INN and VCM sixths
+* alternating in this list. With the two sides
+* grouped, the slow_cold operating point of the stab and headroom benches
+* failed to converge (source stepping gave NaN).
 XMINN1      MIRROR   INN      TAIL    TAIL  sg13_lv_pmos w=512u l=3u ng=64
 + as=88.4p ad=88.4p ps=542.1u pd=542.1u  ; weak inversion for gm, 1536 um2 against flicker
-XMINP1      FIRST    VCM      TAIL    TAIL  sg13_lv_pmos w=512u l=3u ng=64
+XMINP1      FIRST    VCMF     TAIL    TAIL  sg13_lv_pmos w=512u l=3u ng=64
 + as=88.4p ad=88.4p ps=542.1u pd=542.1u  ; matches XMINN1
 XMINN2      MIRROR   INN      TAIL    TAIL  sg13_lv_pmos w=512u l=3u ng=64
 + as=88.4p ad=88.4p ps=542.1u pd=542.1u  ; same as XMINN1
-XMINP2      FIRST    VCM      TAIL    TAIL  sg13_lv_pmos w=512u l=3u ng=64
+XMINP2      FIRST    VCMF     TAIL    TAIL  sg13_lv_pmos w=512u l=3u ng=64
 + as=88.4p ad=88.4p ps=542.1u pd=542.1u  ; matches XMINN2
 XMINN3      MIRROR   INN      TAIL    TAIL  sg13_lv_pmos w=512u l=3u ng=64
 + as=88.4p ad=88.4p ps=542.1u pd=542.1u  ; same as XMINN1
-XMINP3      FIRST    VCM      TAIL    TAIL  sg13_lv_pmos w=512u l=3u ng=64
+XMINP3      FIRST    VCMF     TAIL    TAIL  sg13_lv_pmos w=512u l=3u ng=64
 + as=88.4p ad=88.4p ps=542.1u pd=542.1u  ; matches XMINN3
 XMINN4      MIRROR   INN      TAIL    TAIL  sg13_lv_pmos w=512u l=3u ng=64
 + as=88.4p ad=88.4p ps=542.1u pd=542.1u  ; same as XMINN1
-XMINP4      FIRST    VCM      TAIL    TAIL  sg13_lv_pmos w=512u l=3u ng=64
+XMINP4      FIRST    VCMF     TAIL    TAIL  sg13_lv_pmos w=512u l=3u ng=64
 + as=88.4p ad=88.4p ps=542.1u pd=542.1u  ; matches XMINN4
 XMINN5      MIRROR   INN      TAIL    TAIL  sg13_lv_pmos w=512u l=3u ng=64
 + as=88.4p ad=88.4p ps=542.1u pd=542.1u  ; same as XMINN1
-XMINP5      FIRST    VCM      TAIL    TAIL  sg13_lv_pmos w=512u l=3u ng=64
+XMINP5      FIRST    VCMF     TAIL    TAIL  sg13_lv_pmos w=512u l=3u ng=64
 + as=88.4p ad=88.4p ps=542.1u pd=542.1u  ; matches XMINN5
 XMINN6      MIRROR   INN      TAIL    TAIL  sg13_lv_pmos w=512u l=3u ng=64
 + as=88.4p ad=88.4p ps=542.1u pd=542.1u  ; same as XMINN1
-XMINP6      FIRST    VCM      TAIL    TAIL  sg13_lv_pmos w=512u l=3u ng=64
+XMINP6      FIRST    VCMF     TAIL    TAIL  sg13_lv_pmos w=512u l=3u ng=64
 + as=88.4p ad=88.4p ps=542.1u pd=542.1u  ; matches XMINN6
-XMMIRROR1   MIRROR   MIRROR   STACKA  VSS   sg13_lv_nmos w=256u l=10u ng=32
-+ as=44.88p ad=44.88p ps=275.22u pd=275.22u  ; upper half of a 20 um long diode, W/L 12.8
-XMMIRROR2   STACKA   MIRROR   VSS     VSS   sg13_lv_nmos w=256u l=10u ng=32
-+ as=44.88p ad=44.88p ps=275.22u pd=275.22u  ; lower half
-XMLOAD1     FIRST    MIRROR   STACKB  VSS   sg13_lv_nmos w=256u l=10u ng=32
-+ as=44.88p ad=44.88p ps=275.22u pd=275.22u  ; matches XMMIRROR1
-XMLOAD2     STACKB   MIRROR   VSS     VSS   sg13_lv_nmos w=256u l=10u ng=32
-+ as=44.88p ad=44.88p ps=275.22u pd=275.22u  ; matches XMMIRROR2
+XMMIRROR1   MIRROR   MIRROR   STACKA  VSS   sg13_lv_nmos w=128u l=10u ng=16
++ as=23.12p ad=23.12p ps=141.78u pd=141.78u  ; upper half of a 20 um long diode, W/L 6.4
+XMMIRROR2   STACKA   MIRROR   VSS     VSS   sg13_lv_nmos w=128u l=10u ng=16
++ as=23.12p ad=23.12p ps=141.78u pd=141.78u  ; lower half
+XMLOAD1     FIRST    MIRROR   STACKB  VSS   sg13_lv_nmos w=128u l=10u ng=16
++ as=23.12p ad=23.12p ps=141.78u pd=141.78u  ; matches XMMIRROR1
+XMLOAD2     STACKB   MIRROR   VSS     VSS   sg13_lv_nmos w=128u l=10u ng=16
++ as=23.12p ad=23.12p ps=141.78u pd=141.78u  ; matches XMMIRROR2
 
 * ------------------------------------------------------------------------------
 * Output stage
@@ -68,28 +69,28 @@ XMLOAD2     STACKB   MIRROR   VSS     VSS   sg13_lv_nmos w=256u l=10u ng=32
 * follows 70 % of FIRST, near the 80 % that the coupling capacitors give above
 * about 100 kHz, and the two transconductances sum to a nearly flat figure
 * over the swing.
-* At rest the pull-up carries 110 uA at typ and 81 uA at slow_cold.
+* At rest the pull-up carries 127 uA at typ and 89 uA at slow_cold.
 XMPULLUP    OUT      PULLUP   VDD     VDD   sg13_lv_pmos w=192u l=1u ng=48
 + as=33.32p ad=33.32p ps=212.66u pd=212.66u  ; 48 fingers of the replica XMREPP
 XMPULLDOWN  OUT      FIRST    VSS     VSS   sg13_lv_nmos w=20u l=1u ng=4
-+ as=4.25p ad=4.25p ps=26.7u pd=26.7u  ; 20 times the replica XMREPN, near weak inversion
++ as=4.25p ad=4.25p ps=26.7u pd=26.7u  ; 33 times the replica XMREPN, near weak inversion
 XCCOUPLE1   FIRST    PULLUP   cap_cmim w=56u l=56u  ; with XCCOUPLE2 9.4 pF, couples about 80 % of FIRST
 XCCOUPLE2   FIRST    PULLUP   cap_cmim w=56u l=56u  ; second half of the coupling cap
 XRBATTERY   PULLUP   FIRST    VSS   rppd w=0.5u l=300u b=0  ; 156 kOhm, same as XRREP
 XRDIVIDE    PULLUP   REPP     VSS   rppd w=0.5u l=700u b=0  ; 364 kOhm, PULLUP follows 70 % of FIRST
 
-* replica of the quiescent point, 2.5 uA at typ
+* replica of the quiescent point, 2.3 uA at typ
 XMREPP      REPP     REPP     VDD     VDD   sg13_lv_pmos w=4u l=1u ng=1
 + as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; one finger of XMPULLUP
 XRREP       REPP     REPN     VSS   rppd w=0.5u l=300u b=0  ; carries VDD - VSG - VGS
-XMREPN      REPN     REPN     VSS     VSS   sg13_lv_nmos w=1u l=1u ng=1
-+ as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 1/20 of XMPULLDOWN
+XMREPN      REPN     REPN     VSS     VSS   sg13_lv_nmos w=0.6u l=1u ng=1
++ as=0.2p ad=0.2p ps=1.88u pd=1.88u  ; 1/33 of XMPULLDOWN
 
-* Current injectors. Source resistors dropping about 85 mV at typ keep their
+* Current injectors. Source resistors dropping about 75 mV at typ keep their
 * flicker out of FIRST, and the replica current reaches their gates through
 * XMCOPY.
-XMCOPY      INJG     REPN     VSS     VSS   sg13_lv_nmos w=1u l=1u ng=1
-+ as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; copy of XMREPN
+XMCOPY      INJG     REPN     VSS     VSS   sg13_lv_nmos w=0.6u l=1u ng=1
++ as=0.2p ad=0.2p ps=1.88u pd=1.88u  ; copy of XMREPN
 XRINJG      VDD      INJGS    VSS   rppd w=0.5u l=60u b=0  ; 31 kOhm
 XMINJG      INJG     INJG     INJGS   VDD   sg13_lv_pmos w=8u l=4u ng=2
 + as=2.04p ad=2.04p ps=13.02u pd=13.02u  ; diode of the injectors, long against flicker
@@ -99,6 +100,29 @@ XMINJP      PULLUP   INJG     INJPS   VDD   sg13_lv_pmos w=8u l=4u ng=2
 XRINJM      VDD      INJMS    VSS   rppd w=0.5u l=60u b=0  ; matches XRINJG
 XMINJM      MIRROR   INJG     INJMS   VDD   sg13_lv_pmos w=8u l=4u ng=2
 + as=2.04p ad=2.04p ps=13.02u pd=13.02u  ; matches XMINJG
+
+* Reference input. INN carries the 2 MHz ripple at the mV level, the common
+* source TAIL follows half of it, and the VCM sixths' gate capacitance to TAIL
+* (tens of pF) would put that displacement current into the shared VCM pin,
+* where the charge amplifier's reference moves with it. XCVCM takes it locally
+* and XRVCM keeps it off the pin above about 160 kHz. The gates draw no DC
+* current, so XRVCM adds no offset. Its thermal noise reaches OUT with the
+* non-inverting gain of 3 to 4 over the band, the largest of the op-amp's terms.
+XRVCM       VCM      VCMF     VSS   rppd w=0.5u l=19u b=0  ; 9.8 kOhm, 6.0 uV at OUT at typ, 7.7 uV at slow_hot
+XCVCM01     VCMF     VSS      cap_cmim w=69u l=69u  ; XCVCM, 14 units of 7.15 pF (100 pF), 1 us with XRVCM
+XCVCM02     VCMF     VSS      cap_cmim w=69u l=69u  ; XCVCM unit
+XCVCM03     VCMF     VSS      cap_cmim w=69u l=69u  ; XCVCM unit
+XCVCM04     VCMF     VSS      cap_cmim w=69u l=69u  ; XCVCM unit
+XCVCM05     VCMF     VSS      cap_cmim w=69u l=69u  ; XCVCM unit
+XCVCM06     VCMF     VSS      cap_cmim w=69u l=69u  ; XCVCM unit
+XCVCM07     VCMF     VSS      cap_cmim w=69u l=69u  ; XCVCM unit
+XCVCM08     VCMF     VSS      cap_cmim w=69u l=69u  ; XCVCM unit
+XCVCM09     VCMF     VSS      cap_cmim w=69u l=69u  ; XCVCM unit
+XCVCM10     VCMF     VSS      cap_cmim w=69u l=69u  ; XCVCM unit
+XCVCM11     VCMF     VSS      cap_cmim w=69u l=69u  ; XCVCM unit
+XCVCM12     VCMF     VSS      cap_cmim w=69u l=69u  ; XCVCM unit
+XCVCM13     VCMF     VSS      cap_cmim w=69u l=69u  ; XCVCM unit
+XCVCM14     VCMF     VSS      cap_cmim w=69u l=69u  ; XCVCM unit
 
 * Miller compensation
 XRZERO      FIRST    ZERO     VSS   rppd w=1u l=16u b=0  ; about 4.2 kOhm, a left-half-plane zero near crossover

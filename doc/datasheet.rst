@@ -171,8 +171,10 @@ Each block is one file in design/.
        (372 pF and 50 pF, with 57 pF on the virtual ground), op-amp with a
        9216 um2 input pair per side and a push-pull output whose pull-up gate
        follows the first stage down to DC through a replica-biased resistor
-       step
-     - 161 uA (OUT at rest, operating point of the filterhd bench's circuit)
+       step; the pair's VCM side takes its gates through 10 kOhm with 100 pF
+       to VSS
+     - 177 uA (OUT at rest, 57 uA of it into the load; operating point of the
+       filterhd bench's circuit at typ, schematic)
    * - samos_bias
      - cascoded beta multiplier on rppd with a kick start-up, two 10 uA outputs
      - 26 uA
@@ -210,11 +212,11 @@ has 470 cells on 7385 um2.
 7. Results
 ==========
 
-The CI run on commit ca1151b, the first with the four unit groups and the
-units' own mid gates, failed (design notes, section 7); its figures are in
-signoff/pending. The figures below are still those of the CI run on commit
-e170872, the design before them (`.ci/run` on a
-clean clone with an empty HOME, 8 cores, 39.4 minutes), copied from
+The CI runs on commit ca1151b, the first with the four unit groups and the
+units' own mid gates, and on commit c626ff1 failed (design notes, section 7);
+the figures of the later run are in signoff/pending. The figures below are
+still those of the CI run on commit e170872, the design before them (`.ci/run`
+on a clean clone with an empty HOME, 8 cores, 39.4 minutes), copied from
 signoff's tables of that run. Each row gives its worst figure over the corners
 and mismatch samples that it runs at, and the view that was simulated. In the
 view "extracted array" the array and its drivers are the extracted layout
@@ -463,9 +465,11 @@ extracted array and schematic blocks). Both of its rows held there:
 The power row binds at typ alone.
 
 The filter's output stage was redrawn after that run, so that the pull-up's
-gate follows the first stage down to DC. Its distortion rows come from signoff
-sim of the filterhd bench at each corner (schematic), and both hold at every
-corner:
+gate follows the first stage down to DC, and the VCM side of its input pair was
+put behind a 10 kOhm, 100 pF filter, which keeps the pair's displacement
+current off the VCM pin that the charge amplifier shares. Its distortion rows
+come from signoff sim of the filterhd bench at each corner (schematic), and
+both hold at every corner:
 
 .. list-table::
    :header-rows: 1
@@ -474,21 +478,26 @@ corner:
      - filter_distortion, 15.625 kHz (dBc)
      - filter_distortion_low, 20 Hz (dB)
    * - typ
-     - -87.6
-     - -89.4
+     - -88.3
+     - -91.5
    * - slow_hot
-     - -84.2
-     - -87.4
+     - -86.4
+     - -90.9
    * - slow_cold
-     - -87.4
      - -89.1
+     - -92.4
    * - fast_cold
-     - -89.6
-     - -90.4
+     - -89.9
+     - -91.8
 
 filter_distortion_low takes the second to ninth harmonics of a -1 dBFS tone at
-20 Hz together. At the three crossings of section 8 the two rows give -86.5 to
--88.0 dBc and -88.7 to -90.3 dB.
+20 Hz together. At the three crossings of section 8 the two rows give -83.9
+(fast_hot_lowv) to -89.8 dBc and -84.4 (fast_hot_lowv) to -91.7 dB. On the
+same netlist signoff sim of the settle, noise, stab and headroom benches at the
+four corners (schematic blocks, extracted array where the bench holds it) gave
+a code-0 residue of 0.004 to 0.224 mV (slow_cold), noise of 10.7 to 17.1 uV
+(slow_hot), pm_filter_amp of 62.9 (slow_hot) to 72.4 deg, and
+filter_load_swing of 94.5 mV at slow_hot.
 
 The power row counts the supply and the references of the analog blocks. The
 encoder runs in Icarus in that bench, so its power is not in the figure. The
@@ -520,6 +529,12 @@ cc62a92.
      - 0.480 mV
      - ff, -40 C, 1.32 V, wcs passives
      - at most 0.3 mV
+
+With the filter's reference input behind 10 kOhm and 100 pF (section 7),
+signoff sim of the settle bench at the last crossing gives a code-0 residue of
+0.040 mV (schematic blocks, extracted array), so that row is met there now;
+the stab bench at the three crossings still gives 49.4 deg for pm_charge_amp
+at the second.
 
 Of the stretch rows, the SUM step at the drive edge was 76.1 to 94.7 mV over
 these corners (94.7 mV at slow_cold) and the step at the return edge 62.3 to

@@ -220,7 +220,7 @@ fault of the circuit, but each stopped a bench.
        30 minutes and was dropped. Since the filter's pull-up gate is biased
        through XRBATTERY instead of 32 MOhm, every state finds its operating
        point at slow_cold within 1 mV at the first attempt (signoff sim of the
-       stab bench: 58.7 and 70.3 deg); whether that change is the cause was not
+       stab bench: 58.7 and 71.2 deg); whether that change is the cause was not
        isolated.
 
 
@@ -331,7 +331,11 @@ The following failures were met while the blocks were sized.
        the summing node, and the drive multiplies it by 1/beta, about 3. Part of
        it is the mirror's bypassed source node recovering through its 30 ns
        RC after the first stage left its linear range (without the bypass the
-       figure is 0.42 mV); the rest was not traced. It is listed in section 6.
+       figure is 0.42 mV); the rest was not traced. With the filter's new
+       output stage and its pair's VCM side behind XRVCM and XCVCM
+       (samos_filter below) the figure is 0.040 mV there (signoff sim of the
+       settle bench at the crossing); the VCM path found at the sign-off
+       corners is the likely cause, not isolated at this crossing.
    * - samos_filter
      - A -1 dBFS tone at 20 Hz came out with a THD (second to ninth harmonics)
        of -35.5 dB at slow_cold and -55.1 to -69.9 dB at the other corners,
@@ -341,7 +345,7 @@ The following failures were met while the blocks were sized.
        20 Hz the pull-up was a fixed current. At slow_cold it could not source
        the top of the swing, and elsewhere the stage was class A. PULLUP now
        sits a replica-biased resistor step above FIRST down to DC
-       (XRBATTERY), and the THD is -87.4 to -90.4 dB.
+       (XRBATTERY), and the THD is -90.9 to -92.4 dB.
    * - samos_filter
      - A floating class-AB pair between FIRST and PULLUP, tried first, gave
        -65 dB at 20 Hz at typ; with a cascoded mirror, -84 dB at typ and
@@ -354,20 +358,41 @@ The following failures were met while the blocks were sized.
      - Two 8/1 um PMOS current sources feeding FIRST and the mirror raised the
        filter op-amp's noise at OUT from 6.1 to 17.4 uV at typ.
      - Their flicker enters FIRST as current. The injectors are 8/4 um with
-       source resistors (1.9 and 1.3 uV at slow_hot). The replica's NMOS noise
+       source resistors (1.7 and 1.2 uV at slow_hot). The replica's NMOS noise
        reaches both injectors' gates and cancels only in part, because
-       XRDIVIDE takes 30 % of XMINJP's current away from FIRST (3.2 and
-       2.7 uV). The op-amp gives 9.3 uV against 7.75 uV before, and the noise
-       row 15.6 uV against 14.7 uV.
+       XRDIVIDE takes 30 % of XMINJP's current away from FIRST (2.6 and
+       2.2 uV). Without XRVCM (next rows) the op-amp gave 8.8 uV against
+       7.75 uV before, and the noise row 15.3 uV against 14.7 uV.
    * - samos_filter
      - With PULLUP following all of FIRST, the 15.625 kHz HD2 rose to
        -84.8 dBc at slow_hot, and at ff, 125 C, 1.08 V the mirror left
        saturation with FIRST at 0.28 V: -74.2 dBc there and -76.0 dB at 20 Hz.
      - The pull-up's transconductance alone grew with the swing. XRDIVIDE
        holds PULLUP to 70 % of FIRST, as the coupling capacitors do at high
-       frequency, and the mirror devices are twice as wide: -86.5 and -90.3 dB
-       at that crossing. At slow_hot the 15.625 kHz row stays at -84.2 dBc,
-       against -89.6 dBc with the coupled gate.
+       frequency, and the replica's NMOS is 1/33 of the pull-down, which
+       raises the quiescent currents enough to keep the mirror saturated:
+       -83.9 dBc and -84.4 dB at that crossing. At slow_hot the 15.625 kHz
+       row stays at -86.4 dBc, against -89.6 dBc with the coupled gate.
+   * - samos_filter
+     - With the mirror devices twice as wide (256/10 um) the code-0 residue
+       rose to 0.316 mV at typ in the CI run on commit c626ff1, over the
+       0.3 mV row; with the narrower mirror and the larger quiescent currents
+       it was 0.305 mV at slow_hot (settle bench, signoff sim).
+     - The VCM sixths' gate capacitance to TAIL, which follows half of INN's
+       ripple, drew up to about 120 nA from the VCM pin, and its 1 kOhm source
+       in the rig moved the charge amplifier's reference with it. Over the
+       drive of the code-0 conversion VCM moved by -26 uV after +7 and
+       +30 uV after -8 at typ, and the residue followed 3.3 times the
+       difference. With those gates on an ideal source the residue was
+       0.012 mV at typ and 0.057 mV at slow_hot. The op-amp's sizing moved
+       the figure (0.20 to 0.32 mV at typ over the sizings tried), not the
+       path.
+     - XRVCM (9.8 kOhm) and XCVCM (100 pF) take the gates off the pin, and
+       the mirror is back at 128/10 um: 0.004 to 0.224 mV over the corners
+       (slow_cold). At slow_cold about 0.17 mV of it does not come through
+       VCM, by the VCM records of the runs with and without XRVCM. XRVCM
+       puts 7.7 uV at OUT at slow_hot, the largest of the op-amp's terms, and
+       the noise row is 17.1 uV.
 
 4. Drawn array and its extraction
 =================================
@@ -729,8 +754,13 @@ In the first crossing run, on the previous design, the charge amplifier's
 margin was 33.6 deg at fast_hot_lowv, and the settle and edge benches stopped
 at their operating point at slow_cold; both are mended above (section 3). The
 two rows still missed, pm_charge_amp at slow_hot_fp and residue_code0 at
-fast_cold_sp, stand in signoff/pending with the analysis of section 3. The
-crossings are not part of CI.
+fast_cold_sp, stood in signoff/pending with the analysis of section 3. The
+crossings are not part of CI. The second is met since the filter's reference
+input was filtered (section 3): 0.040 mV at fast_cold_sp by signoff sim of the
+settle bench there, which gave settling of 208.3 ns and a return of 137.6 ns
+after the last unit group. Of the target's other benches only stab, filterhd
+and noise were rerun at the three crossings; their rows hold there except
+pm_charge_amp at slow_hot_fp (49.4 deg).
 
 The filter_distortion figure at slow_cold above came from an operating point
 left unsettled by ngspice's transient fallback (section 2); with the fallback
@@ -955,6 +985,26 @@ run has yet judged, and the third stands open.
        on the machine, had not ended after 41 minutes, against 1783 s for the
        record on commit e170872 in CI; the record's length or its step count
        has to come down before CI can run it.
+
+The CI run on commit c626ff1 (2026-12-25, clean clone, empty HOME, 8 cores),
+the first with the filter's pull-up gate following FIRST down to DC, failed
+(rc 2) after 4807 s, 80.1 minutes. The stab rows and the planted driver fault
+passed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Row residue_code0 was missed at typ: 0.316 mV against 0.3 mV (0.164 to
+       0.316 mV over the corners).
+     - The filter's input pair put its displacement current into the VCM pin
+       that the charge amplifier shares (section 3).
+     - The pair's VCM side is behind XRVCM and XCVCM (section 3).
+   * - The tone record at typ again did not end within signoff's 60 minutes.
+     - As in the run on commit ca1151b.
+     - Open in signoff/pending.
 
 8. Real-number model
 ====================

@@ -118,9 +118,8 @@ Where a fix leaves a row unmet, signoff/pending lists the row with its figure.
        OUT = 0.8 V the load and the feedback resistor take about 110 uA, and only
        the phase-margin row named the load.
      - serious
-     - The load returns to VSS. The filter op-amp has a capacitor-coupled push-pull
-       output stage and draws 155 uA, and every bench that uses OUT attaches the
-       rated load.
+     - The load returns to VSS. The filter op-amp has a push-pull output stage,
+       and every bench that uses OUT attaches the rated load.
      - Rows filter_load_swing and output_headroom (bench headroom) at every corner.
    * - C2
      - The SNDR figure stops at HELD, so filter distortion is never counted; a 1 %

@@ -265,10 +265,9 @@ wrdata transfer.txt v(held) offset v(target)
 def filter_transfer(place):
     """The filter's large-signal transfer from HELD to OUT into the rated load.
 
-    Its output stage is capacitor-coupled, so a DC sweep does not show how it drives
-    an audio-band signal (at slow_cold OUT stuck near 0.68 V). A 15.625 kHz sine at
-    HELD is used instead, as in the filterhd bench, with an amplitude that covers the
-    model's mean levels. OUT over the last period is fitted with a cubic in its own
+    A 15.625 kHz sine at HELD is used, as in the filterhd bench, so that the table
+    holds the output stage as it drives an audio-band signal, with an amplitude that
+    covers the model's mean levels. OUT over the last period is fitted with a cubic in its own
     fundamental, and the table maps HELD through the fundamental's gain into that cubic.
     """
     frequency, amplitude = 15.625e3, FILTER_AMPLITUDE

@@ -213,10 +213,11 @@ has 470 cells on 7385 um2.
 ==========
 
 The CI runs on commit ca1151b, the first with the four unit groups and the
-units' own mid gates, and on commit c626ff1 failed (design notes, section 7);
-the figures of the later run are in signoff/pending. The figures below are
-still those of the CI run on commit e170872, the design before them (`.ci/run`
-on a clean clone with an empty HOME, 8 cores, 39.4 minutes), copied from
+units' own mid gates, and on commit c626ff1 failed (design notes, section 7).
+The run on commit 3b17730 passed with every miss under a row of
+signoff/pending, which holds its figures. The figures below are still those of
+the CI run on commit e170872, the design before them (`.ci/run` on a clean
+clone with an empty HOME, 8 cores, 39.4 minutes), copied from
 signoff's tables of that run. Each row gives its worst figure over the corners
 and mismatch samples that it runs at, and the view that was simulated. In the
 view "extracted array" the array and its drivers are the extracted layout
@@ -497,7 +498,8 @@ same netlist signoff sim of the settle, noise, stab and headroom benches at the
 four corners (schematic blocks, extracted array where the bench holds it) gave
 a code-0 residue of 0.004 to 0.224 mV (slow_cold), noise of 10.7 to 17.1 uV
 (slow_hot), pm_filter_amp of 62.9 (slow_hot) to 72.4 deg, and
-filter_load_swing of 94.5 mV at slow_hot.
+filter_load_swing of 94.5 mV at slow_hot. The CI run on commit 3b17730 gave
+the same figures for these rows and for the two distortion rows.
 
 The power row counts the supply and the references of the analog blocks. The
 encoder runs in Icarus in that bench, so its power is not in the figure. The

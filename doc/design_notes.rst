@@ -946,8 +946,8 @@ run to the end (section 2), and the aim stays open in signoff/pending.
 
 The CI run on commit ca1151b (2026-12-25, clean clone, empty HOME, 8 cores),
 the first of the four-group drive, failed (rc 2) after 4010 s, 66.8 minutes.
-Three faults ended it; the first two are mended on a later commit that no CI
-run has yet judged, and the third stands open.
+Three faults ended it; the first two are mended on later commits, and the
+CI run on commit c626ff1 passed both; the third stands open.
 
 .. list-table::
    :header-rows: 1
@@ -1005,6 +1005,15 @@ passed.
    * - The tone record at typ again did not end within signoff's 60 minutes.
      - As in the run on commit ca1151b.
      - Open in signoff/pending.
+
+The CI run on commit 3b17730 (2026-12-25, clean clone, empty HOME, 8 cores)
+passed (rc 0) after 4735 s, 78.9 minutes, with every miss under a row of
+signoff/pending. It gave a code-0 residue of 0.004 to 0.224 mV (slow_cold).
+The tone record at typ again did not end within signoff's 60 minutes. Beside
+the filter's own rows, area_sum fell to 6.2e-5 to 4.80e-4 (slow_cold) from
+2.54e-4 to 6.94e-4 on commit c626ff1, while pulse_area rose to 1.35e-3 and
+model_sndr fell to 53.7 dB at slow_cold (1.25e-3 and 54.8 dB), and
+area_updown reached 0.0132 % at typ (0.006 %); none of these was isolated.
 
 8. Real-number model
 ====================

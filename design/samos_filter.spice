@@ -21,9 +21,9 @@ XMTAIL      TAIL     IBIAS    VDD     VDD   sg13_lv_pmos w=48u l=1u ng=12
 * The mirror is long and narrow (W/L 6.4), so its gm and its share of the
 * noise stay well under the pair's. The VCM sixths take their gates from
 * VCMF, behind XRVCM and XCVCM (below). Keep the INN and VCM sixths
-* alternating in this list. With the two sides
-* grouped, the slow_cold operating point of the stab and headroom benches
-* failed to converge (source stepping gave NaN).
+* alternating in this list. With the two sides grouped, the slow_cold
+* operating point of the stab and headroom benches failed to converge (source
+* stepping gave NaN).
 XMINN1      MIRROR   INN      TAIL    TAIL  sg13_lv_pmos w=512u l=3u ng=64
 + as=88.4p ad=88.4p ps=542.1u pd=542.1u  ; weak inversion for gm, 1536 um2 against flicker
 XMINP1      FIRST    VCMF     TAIL    TAIL  sg13_lv_pmos w=512u l=3u ng=64

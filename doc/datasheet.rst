@@ -173,8 +173,9 @@ Each block is one file in design/.
        follows the first stage down to DC through a replica-biased resistor
        step; the pair's VCM side takes its gates through 10 kOhm with 100 pF
        to VSS
-     - 177 uA (OUT at rest, 57 uA of it into the load; operating point of the
-       filterhd bench's circuit at typ, schematic)
+     - 177 uA (OUT at rest, 57 uA of it into the load; an operating-point
+       run of the filterhd bench's circuit at typ on commit 3b17730,
+       schematic)
    * - samos_bias
      - cascoded beta multiplier on rppd with a kick start-up, two 10 uA outputs
      - 26 uA
@@ -494,7 +495,7 @@ both hold at every corner:
 filter_distortion_low takes the second to ninth harmonics of a -1 dBFS tone at
 20 Hz together. At the three crossings of section 8 the two rows give -83.9
 (fast_hot_lowv) to -89.8 dBc and -84.4 (fast_hot_lowv) to -91.7 dB. On the
-same netlist signoff sim of the settle, noise, stab and headroom benches at the
+same netlist (commit 3b17730) signoff sim of the settle, noise, stab and headroom benches at the
 four corners (schematic blocks, extracted array where the bench holds it) gave
 a code-0 residue of 0.004 to 0.224 mV (slow_cold), noise of 10.7 to 17.1 uV
 (slow_hot), pm_filter_amp of 62.9 (slow_hot) to 72.4 deg, and

@@ -358,7 +358,8 @@ The following failures were met while the blocks were sized.
      - Two 8/1 um PMOS current sources feeding FIRST and the mirror raised the
        filter op-amp's noise at OUT from 6.1 to 17.4 uV at typ.
      - Their flicker enters FIRST as current. The injectors are 8/4 um with
-       source resistors (1.7 and 1.2 uV at slow_hot). The replica's NMOS noise
+       source resistors (1.7 and 1.2 uV at slow_hot; noise bench, signoff sim,
+       schematic, commit 3b17730). The replica's NMOS noise
        reaches both injectors' gates and cancels only in part, because
        XRDIVIDE takes 30 % of XMINJP's current away from FIRST (2.6 and
        2.2 uV). Without XRVCM (next rows) the op-amp gave 8.8 uV against
@@ -370,8 +371,9 @@ The following failures were met while the blocks were sized.
      - The pull-up's transconductance alone grew with the swing. XRDIVIDE
        holds PULLUP to 70 % of FIRST, as the coupling capacitors do at high
        frequency, and the replica's NMOS is 1/33 of the pull-down, which
-       raises the quiescent currents enough to keep the mirror saturated:
-       -83.9 dBc and -84.4 dB at that crossing. At slow_hot the 15.625 kHz
+       raises the quiescent currents and FIRST's rest level with them:
+       -83.9 dBc and -84.4 dB at that crossing (filterhd bench, signoff sim,
+       schematic; the mirror's saturation there was not read again). At slow_hot the 15.625 kHz
        row stays at -86.4 dBc, against -89.6 dBc with the coupled gate.
    * - samos_filter
      - With the mirror devices twice as wide (256/10 um) the code-0 residue
@@ -387,7 +389,9 @@ The following failures were met while the blocks were sized.
        0.012 mV at typ and 0.057 mV at slow_hot. The op-amp's sizing moved
        the figure (0.20 to 0.32 mV at typ over the sizings tried), not the
        path.
-     - XRVCM (9.8 kOhm) and XCVCM (100 pF) take the gates off the pin, and
+     - Replica NMOS widths of 0.5, 0.4 and 0.3 um left 0.293, 0.281 and
+       0.266 mV at slow_hot, and XRVCM with 50 pF left 0.264 mV at slow_cold.
+       XRVCM (9.8 kOhm) and XCVCM (100 pF) take the gates off the pin, and
        the mirror is back at 128/10 um: 0.004 to 0.224 mV over the corners
        (slow_cold). At slow_cold about 0.17 mV of it does not come through
        VCM, by the VCM records of the runs with and without XRVCM. XRVCM

@@ -267,8 +267,9 @@ def filter_transfer(place):
 
     A 15.625 kHz sine at HELD is used, as in the filterhd bench, so that the table
     holds the output stage as it drives an audio-band signal, with an amplitude that
-    covers the model's mean levels. OUT over the last period is fitted with a cubic in its own
-    fundamental, and the table maps HELD through the fundamental's gain into that cubic.
+    covers the model's mean levels. OUT over the last period is fitted with a cubic
+    in its own fundamental, and the table maps HELD through the fundamental's gain
+    into that cubic.
     """
     frequency, amplitude = 15.625e3, FILTER_AMPLITUDE
     period = 1 / frequency

@@ -36,12 +36,18 @@ xr5 shift_2      VSS     VSS rppd w=1u l={unit_length} b=2  ; third unit
 * ------------------------------------------------------------------------------
 * Start-up
 * ------------------------------------------------------------------------------
-* While the core is off, xs2 holds kick near pmos_gate and xs1 pulls pmos_gate down, so
-* every mirror conducts. Once nmos_gate rises, xs3 grounds kick. xs1 then sits at a
-* negative VGS on resistor_top and xs2 sees at most 0.1 V of VSG, so neither conducts.
-xs1 pmos_gate kick      resistor_top VSS sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u  ; narrow and long for low leakage at 125 C
-xs2 kick      sense     pmos_gate    VDD sg13_lv_pmos w=0.3u l=8u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; weak, so it passes under 0.1 pA once running
-xs3 kick      nmos_gate VSS          VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u  ; overpowers xs2 at any running current
+* While the core's cascoded branches carry less than 5 to 46 % of their running
+* current (by corner), xs3 sinks less than the fixed pull-up xs2, so kick stays
+* high, xs1 pulls pmos_gate down and every mirror conducts. xs3 copies xm1
+* through a cascode like xm1c, so it reads the current of a cascoded branch and
+* not the level of nmos_gate, which keeps most of its running charge through a
+* power-down at -40 C while cascode_gate and the branches fall to zero. Once
+* running, xs3 holds kick 4 to 22 mV above VSS, below resistor_top, and xs1
+* passes at most 0.35 nA.
+xs1  pmos_gate kick         resistor_top VSS sg13_lv_nmos w=0.5u  l=4u  ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u  ; narrow and long for low leakage at 125 C
+xs2  kick      VSS          VDD          VDD sg13_lv_pmos w=0.15u l=80u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; 34 to 131 nA over the corners, 5 to 46 % of what xs3 sinks running
+xs3  kick_foot nmos_gate    VSS          VSS sg13_lv_nmos w=2u    l=4u  ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u  ; a quarter of xm1, sinks 0.25 to 0.80 uA running over the corners
+xs3c kick      cascode_gate kick_foot    VSS sg13_lv_nmos w=1u    l=2u  ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  ; a quarter of xm1c, so xs3 conducts only as the branches do
 
 * ------------------------------------------------------------------------------
 * Output mirrors
@@ -63,6 +69,7 @@ xw6  drain_2      VSS  cparasitic c=5f   ; short local net
 xw7  resistor_top VSS  cparasitic c=10f  ; runs along the resistor array
 xw8  cascode_foot VSS  cparasitic c=10f  ; runs along the resistor array
 xw9  kick         VSS  cparasitic c=5f   ; short local net
+xw12 kick_foot    VSS  cparasitic c=5f   ; short local net
 xw10 IBIAS_CA     VSS  cparasitic c=50f  ; route to the charge amplifier
 xw11 IBIAS_FILTER VSS  cparasitic c=50f  ; route to the filter
 .ends samos_bias

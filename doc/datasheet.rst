@@ -177,7 +177,8 @@ Each block is one file in design/.
        run of the filterhd bench's circuit at typ on commit 3b17730,
        schematic)
    * - samos_bias
-     - cascoded beta multiplier on rppd with a kick start-up, two 10 uA outputs
+     - cascoded beta multiplier on rppd with a kick start-up, released by a
+       cascoded copy of the core current, two 10 uA outputs
      - 26 uA
 
 6. Encoder
@@ -502,6 +503,14 @@ a code-0 residue of 0.004 to 0.224 mV (slow_cold), noise of 10.7 to 17.1 uV
 filter_load_swing of 94.5 mV at slow_hot. The CI run on commit 3b17730 gave
 the same figures for these rows and for the two distortion rows.
 
+The startup bench also powers the bias down after its first start (VDD through
+1 Ohm falls in 1 us and stays at 0 V for 20 us) and ramps it up again in 10 us.
+Row bias_restart holds both bias currents to 95 % of their final values within
+5 us after the second ramp. signoff sim of the bench on commit d94085f
+(schematic) gives 0 us for bias_startup and bias_restart at the four corners
+and at the three crossings of section 8, where bias_supply gives 1.06 to
+3.10 % (3.10 % with slow transistors at 125 C and bcs passives).
+
 The power row counts the supply and the references of the analog blocks. The
 encoder runs in Icarus in that bench, so its power is not in the figure. The
 stock flow estimates it at 15 to 22.5 uW with its default switching activity.
@@ -547,7 +556,12 @@ these corners (94.7 mV at slow_cold) and the step at the return edge 62.3 to
 =================
 
 Each planted fault is a patch that signoff applies to a copy of the project.
-All four were caught in the run of section 7.
+dac_up_drive_phase, dac_missing_tap_via and rotator_swap_held were caught in
+the run of section 7. bias_startup_pullup follows the start-up of commit
+d94085f: `signoff run --only faults` on that commit gave bias_startup the
+record's bound of 29 us at typ, slow_cold and fast_cold with the patch applied
+(that run was stopped before it ended, and none of its other items is
+reported here).
 
 .. list-table::
    :header-rows: 1
@@ -555,8 +569,9 @@ All four were caught in the run of section 7.
    * - Fault
      - Slip
      - Caught by
-   * - bias_startup_release
-     - a slip in samos_bias's start-up
+   * - bias_startup_pullup
+     - the start-up pull-up's gate on VDD instead of VSS, so the kick never
+       rises
      - row bias_startup (bench startup)
    * - dac_up_drive_phase
      - every unit's up driver gated by DRV instead of DRVB, in the schematic

@@ -242,10 +242,22 @@ The following failures were met while the blocks were sized.
    * - samos_bias
      - A diode-stack start-up stayed in the zero-current state at slow_cold.
      - It injected only 6 nA into starved cascodes. A switched kick pulls the
-       PMOS gate down until the NMOS gate rises.
+       PMOS gate down until the core runs.
    * - samos_bias
      - The kick device leaked 68 nA at fast and hot.
      - It is narrow and long, with its source on the resistor top.
+   * - samos_bias
+     - After 20 us at 0 V the bias took 16.2 us to restart at slow_cold (row
+       bias_restart; 0.17 us at typ).
+     - The start-up released the kick on the level of nmos_gate, which kept
+       0.27 V through the power-down at -40 C while cascode_gate fell to
+       0.14 V, so the starved core regenerated alone. The kick is now
+       released by a cascoded quarter copy of xm1 against a fixed 34 to
+       131 nA pull-up. Tried first, in scratch runs of the bench's stimulus
+       at slow_cold (schematic): a PMOS copy, which released on the kick's own
+       current before nmos_gate charged (8.5 us at the first start), and
+       uncascoded NMOS copies, which still read the held gate (3.5 us, and no
+       restart in 29 us with a stronger pull-up).
    * - samos_charge_amp
      - The loaded gain was 72.7 dB.
      - The kit NMOS has an Early voltage of 1 to 3 V, and the 12 kOhm filter input

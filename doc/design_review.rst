@@ -339,3 +339,9 @@ Where a fix leaves a row unmet, signoff/pending lists the row with its figure.
      - serious
      - PULLUP follows FIRST down to DC through a replica-biased resistor step.
      - Row filter_distortion_low (bench filterhd, every corner).
+   * - J2
+     - After 20 us at 0 V, nmos_gate's held charge released the start-up:
+       restart 16.2 us at slow_cold.
+     - serious
+     - A cascoded copy of the core current releases the kick.
+     - Row bias_restart (bench startup, every corner).

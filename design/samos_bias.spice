@@ -41,9 +41,9 @@ xr5 shift_2      VSS     VSS rppd w=1u l={unit_length} b=2  ; third unit
 * high, xs1 pulls pmos_gate down and every mirror conducts. xs3 copies xm1
 * through a cascode like xm1c, so it reads the current of a cascoded branch and
 * not the level of nmos_gate, which keeps most of its running charge through a
-* power-down at -40 C while cascode_gate and the branches fall to zero. Once
-* running, xs3 holds kick 4 to 22 mV above VSS, below resistor_top, and xs1
-* passes at most 0.35 nA.
+* power-down at -40 C while cascode_gate falls to 0.14 V and starves the
+* branches. Once running, xs3 holds kick 4 to 22 mV above VSS, below
+* resistor_top, and xs1 passes at most 0.35 nA.
 xs1  pmos_gate kick         resistor_top VSS sg13_lv_nmos w=0.5u  l=4u  ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u  ; narrow and long for low leakage at 125 C
 xs2  kick      VSS          VDD          VDD sg13_lv_pmos w=0.15u l=80u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; 34 to 131 nA over the corners, 5 to 46 % of what xs3 sinks running
 xs3  kick_foot nmos_gate    VSS          VSS sg13_lv_nmos w=2u    l=4u  ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u  ; a quarter of xm1, sinks 0.25 to 0.80 uA running over the corners

@@ -558,10 +558,9 @@ these corners (94.7 mV at slow_cold) and the step at the return edge 62.3 to
 Each planted fault is a patch that signoff applies to a copy of the project.
 dac_up_drive_phase, dac_missing_tap_via and rotator_swap_held were caught in
 the run of section 7. bias_startup_pullup follows the start-up of commit
-d94085f: `signoff run --only faults` on that commit gave bias_startup the
-record's bound of 29 us at typ, slow_cold and fast_cold with the patch applied
-(that run was stopped before it ended, and none of its other items is
-reported here).
+d94085f; it and rotator_swap_held were caught in the CI run on commit 469f3bf
+(design notes, section 7), where the patched start-up gave bias_startup the
+record's bound of 29 us.
 
 .. list-table::
    :header-rows: 1

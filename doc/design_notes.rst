@@ -1031,6 +1031,18 @@ the filter's own rows, area_sum fell to 6.2e-5 to 4.80e-4 (slow_cold) from
 model_sndr fell to 53.7 dB at slow_cold (1.25e-3 and 54.8 dB), and
 area_updown reached 0.0132 % at typ (0.006 %); none of these was isolated.
 
+The CI run on commit 469f3bf (2026-12-26, clean clone, empty HOME, 8 cores),
+whose start-up is released by a cascoded copy of the core current (section 3),
+passed (rc 0) after 4634 s, 77.2 minutes, with every miss under a row of
+signoff/pending and both planted faults of samos caught. bias_startup and
+bias_restart gave 0 us at every corner, bias_supply 1.11 to 1.87 % (slow_hot)
+and noise 10.74 to 17.06 uV (slow_hot). The tone record at typ again did not
+end within signoff's 60 minutes. Among the other rows, pulse_area gave 1.34e-3
+(1.35e-3 on commit 3b17730) and model_sndr 53.7 dB at slow_cold, area_updown
+0.032 % at slow_hot (0.028 %) and residue_code0 0.007 to 0.224 mV (slow_cold);
+the bias currents are those of the earlier start-up to five digits, and these
+small moves were not isolated.
+
 8. Real-number model
 ====================
 

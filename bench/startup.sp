@@ -4,8 +4,8 @@
 
 * VDD through 1 Ohm: 0 V until 1 us, then a 10 us ramp to the corner supply,
 * ending at 11 us; down in 1 us at 40 us, off for 20 us, and a second 10 us ramp,
-* ending at 71 us. Nothing discharges the core while the supply is off, so the
-* second start begins from whatever charge the power-down leaves.
+* ending at 71 us. With the supply off only leakage discharges the core, slowly at
+* -40 C, so the second start begins from whatever charge the power-down leaves.
 vsupply vdd_source 0 pwl(0 0 1u 0 11u {vdd} 40u {vdd} 41u 0 61u 0 71u {vdd})
 rsupply vdd_source vdd 1
 

@@ -14,7 +14,7 @@ Samos is a 4-bit oversampled capacitive DAC for a headset audio output, built at
 
 ## Results
 
-The last CI run, on commit 469f3bf (2026-12-26, clean clone, empty HOME, 8 cores), passed (rc 0) after 77.2 minutes, over the 30-minute aim. signoff's verdict was SIGNOFF OPEN for samos, every miss under a row of signoff/pending (the tone record at typ again did not end within signoff's 60 minutes, so function_tone and power were not measured) and both planted faults caught, and SIGNOFF PASS for samos_dac. signoff/pending holds the figures of the run on commit 3b17730, and the design notes (section 7) those of this run where they moved. The tables below are still those of commit e170872, a design before the four unit groups and the units' own mid gates.
+The CI runs on commits 469f3bf and b5c9d79 (2026-12-26, clean clone, empty HOME, 8 cores) passed (rc 0) after 77.2 and 81.7 minutes, over the 30-minute aim. signoff's verdict, the same in both with the same row figures, was SIGNOFF OPEN for samos, every miss under a row of signoff/pending (the tone record at typ again did not end within signoff's 60 minutes, so function_tone and power were not measured) and both planted faults caught, and SIGNOFF PASS for samos_dac. signoff/pending holds the figures of the run on commit 3b17730, and the design notes (section 7) those of the run on 469f3bf where they moved. The tables below are still those of commit e170872, a design before the four unit groups and the units' own mid gates.
 
 The figures below are those of the CI run on commit e170872, 2026-12-24 (`.ci/run` on a clean clone with an empty HOME, 8 cores): it passed (rc 0) but took 39.4 minutes, over the 30-minute aim. signoff's verdict was SIGNOFF OPEN for samos (28 of 31 items passed, the planted start-up and encoder faults caught) and SIGNOFF PASS for samos_dac (zero DRC errors, an LVS match, the planted layout fault and the planted driver fault caught). The tables are signoff's own, copied from build/signoff/samos/spec/table.md and build/signoff/samos_dac/spec/table.md of that run. In every samos row that simulates the array, samos_dac is its extracted layout (Magic, capacitance only, each transistor's fingers merged into one device); the other blocks are schematic, and signoff's label 'on the schematic' says only that. The model rows come from the real-number model with parameters simulated from the same views at the same corner. The tone, power and stopped-clock rows ran at the typical corner alone, as the specification allows. Every row that misses is listed with its reason in signoff/pending; the stretch rows gate nothing.
 

@@ -345,3 +345,10 @@ Where a fix leaves a row unmet, signoff/pending lists the row with its figure.
      - serious
      - A cascoded copy of the core current releases the kick.
      - Row bias_restart (bench startup, every corner).
+   * - J3
+     - The datasheet's 'gates only' for VCM reads as leave for a
+       high-impedance divider.
+     - moderate
+     - The Ports table asks for a low-impedance source and gives the margins
+       with 1 kOhm.
+     - Bench stab with 1 kOhm added, outside the project.

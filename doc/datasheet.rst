@@ -53,14 +53,14 @@ The top level design/samos.spice has the following ports.
        gates only, but it must come from a low-impedance source, as in the
        sign-off benches, which drive it from an ideal source. The charge
        amplifier's input pair takes VCM directly, the filter amplifier's
-       through 9.8 kOhm with 100 pF to VSS. With 1 kOhm in series and no
+       behind its own RC filter (section 5). With 1 kOhm in series and no
        decoupling, the charge amplifier's phase margin is 56.4 (slow_cold) to
        61.7 deg over the four corners, against 58.7 to 65.9 deg from the ideal
        source, and the filter amplifier's 63.0 to 72.4 deg, within 0.1 deg of
        its figures from the ideal source (signoff sim of the stab bench at the
        four corners: on commit 6df7c29 with that resistor added in each loop's
        copy, outside the project, and on commit d94085f as committed; extracted
-       array, other blocks schematic).
+       array, other blocks schematic). No larger source impedance was run.
    * - CLK
      - input
      - 2 MHz, high for the first half of each conversion. It must stop low.
